@@ -1,0 +1,75 @@
+# -----------------------------------------------------------------------------
+# Makefile -- build, main job and tests of mbaquad
+# -----------------------------------------------------------------------------
+
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+CONFIG    = signoff/mbaquad.toml
+CORNERS   = tt ss_cold ff_hot
+RTL       = rtl/mbaquad_sequencer.sv rtl/mbaquad_cosim.sv
+COSIM     = build/rtl/mbaquad_cosim.vvp
+TRIM      = build/trim/trim.csv build/trim/trim.spice
+
+export TMPDIR := /tmp
+
+.PHONY: all build rtl synth trim column test unit rtl-test signoff pending clean
+
+# ---------------------------------------------------------------- main job
+# Builds everything, then converts the column at the typical corner.
+
+all: build column
+
+build: rtl synth $(TRIM)
+
+column: rtl
+	$(SIGNOFF) sim $(CONFIG) column --corner tt
+
+# ---------------------------------------------------------------- logic
+
+rtl: $(COSIM)
+
+$(COSIM): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s mbaquad_cosim $(RTL)
+
+synth: build/rtl/sequencer_synth.txt
+
+# check -assert catches the loop that read_slang makes of an incomplete
+# always_comb; the select catches any latch.
+LATCHES = t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
+SYNTH   = read_slang rtl/mbaquad_sequencer.sv; synth -top mbaquad_sequencer; check -assert; \
+          select -assert-none $(LATCHES); tee -q -o $@ stat
+
+build/rtl/sequencer_synth.txt: rtl/mbaquad_sequencer.sv
+	@mkdir -p $(dir $@)
+	yosys -q -p '$(SYNTH)'
+
+# ---------------------------------------------------------------- trim
+# build/trim is regenerated from the trim bench at each corner; make trim
+# also renews the committed copies in data/.
+
+$(TRIM) &: cells/*.spice benches/trim.sp tools/trim_search.py tools/trim_table.py
+	$(PYTHON) tools/trim_table.py --config $(CONFIG)
+
+trim: $(TRIM)
+	$(PYTHON) tools/trim_table.py --commit data
+
+# ---------------------------------------------------------------- tests
+
+test: unit rtl-test synth signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test: rtl
+	bash tests/rtl/run.sh
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

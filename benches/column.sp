@@ -1,0 +1,72 @@
+mbaquad column bench: dark, fit, main and over-range strips
+* -----------------------------------------------------------------------------
+* column.sp -- whole column at transistor level, five strips
+* -----------------------------------------------------------------------------
+
+* ------------------------------------------------------------ timing
+.param tclk   = 100n
+.param tstrip = {54*tclk}
+.param treset = 125n
+.param tstart = 200n
+.param strips = 5
+.param tstop  = {tstart + strips*tstrip + 2*tclk}
+.param tclockstop = {2*tstop}
+.csparam tstart = {tstart}
+.csparam tstrip = {tstrip}
+.csparam tstop  = {tstop}
+.csparam supply_volts = {vdd}
+
+* ------------------------------------------------------------ fixture
+VSUPPLY supply 0 {vdd}
+.include $ROOT/benches/fixture.spice
+
+* ------------------------------------------------------------ light
+* Target column differences V2 - V1 in volts: dark, 0.06 V and 0.34 V fit
+* strips, the main pattern, and 0.46 V over range (full scale at the
+* measured gain of about 1.8 is near 0.42 V).
+XPD00 pd00 0 photodiode d1=0.06 d2=0.34 d3=0.02 d4=0.46
+XPD01 pd01 0 photodiode d1=0.06 d2=0.34 d3=0.20 d4=0.46
+XPD02 pd02 0 photodiode d1=0.06 d2=0.34 d3=0.28 d4=0.46
+XPD03 pd03 0 photodiode d1=0.06 d2=0.34 d3=0.36 d4=0.46
+XPD10 pd10 0 photodiode d1=0.06 d2=0.34 d3=0.08 d4=0.46
+XPD11 pd11 0 photodiode d1=0.06 d2=0.34 d3=0.14 d4=0.46
+XPD12 pd12 0 photodiode d1=0.06 d2=0.34 d3=0.22 d4=0.46
+XPD13 pd13 0 photodiode d1=0.06 d2=0.34 d3=0.34 d4=0.46
+
+.control
+set num_threads=1
+save v(pd00) v(pd01) v(pd02) v(pd03) v(pd10) v(pd11) v(pd12) v(pd13) v(xcolumn.auto_zero) v(xcolumn.select_row0) v(xcolumn.select_row1) v(xcolumn.col0) v(xcolumn.col1) v(xcolumn.col2) v(xcolumn.col3) i(vsupply) i(vrefhigh) i(vreflow) i(vbias)
+tran 0.5n $&tstop
+
+* ---------------------------------------------------------- energy, main strip
+let main_from = tstart + 3*tstrip
+let main_to   = tstart + 4*tstrip
+meas tran supply_charge    integ i(vsupply)  from=$&main_from to=$&main_to
+meas tran refhigh_charge   integ i(vrefhigh) from=$&main_from to=$&main_to
+meas tran reflow_charge    integ i(vreflow)  from=$&main_from to=$&main_to
+meas tran bias_charge      integ i(vbias)    from=$&main_from to=$&main_to
+let energy_pj      = -1e12*(supply_volts*supply_charge + 1.2*refhigh_charge + 0.4*reflow_charge)/2
+let bias_energy_pj = -1e12*supply_volts*bias_charge/2
+print energy_pj bias_energy_pj
+
+* ---------------------------------------------------------- sampling record
+let auto_zero   = v(xcolumn.auto_zero)
+let select_row0 = v(xcolumn.select_row0)
+let select_row1 = v(xcolumn.select_row1)
+let pd00 = v(pd00)
+let pd01 = v(pd01)
+let pd02 = v(pd02)
+let pd03 = v(pd03)
+let pd10 = v(pd10)
+let pd11 = v(pd11)
+let pd12 = v(pd12)
+let pd13 = v(pd13)
+let col0 = v(xcolumn.col0)
+let col1 = v(xcolumn.col1)
+let col2 = v(xcolumn.col2)
+let col3 = v(xcolumn.col3)
+set wr_singlescale
+set wr_vecnames
+wrdata column.data auto_zero select_row0 select_row1 pd00 pd01 pd02 pd03 pd10 pd11 pd12 pd13 col0 col1 col2 col3
+.endc
+.end

@@ -1,0 +1,33 @@
+* -----------------------------------------------------------------------------
+* photodiode.spice -- bench photodiode: kit junction and photocurrent
+* -----------------------------------------------------------------------------
+* Included by the column-level benches. Strip k's light (k = 1 ..) falls in
+* the window from clock 26 to clock 52 of strip k-1, when no row is read, so
+* the photodiode stands still while it is sampled. The deck defines tclk,
+* tstrip, tstart and the light of each strip as a target column difference.
+* The current assumes 18 fF at the node and a follower gain of 0.8, scaled
+* at each corner (told apart by its supply) so that the 0.34 V fit strip
+* gives 0.34 V on the column; the scales come from the column bench's
+* column-line record at each corner.
+
+.param tedge      = 1n
+.param window     = {26*tclk}
+.param pd_farads  = 18f
+.param follower   = 0.8
+.param light      = {vdd < 1.7 ? 1.0 : (vdd > 1.9 ? 0.766 : 0.893)}
+
+.subckt photodiode PD VSS d1=0 d2=0 d3=0 d4=0 d5=0
+XJUNCTION VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=16 perim=16
+IPHOTO PD VSS pwl(
++ 0                                 0
++ {tstart+0*tstrip+window}          0 {tstart+0*tstrip+window+tedge}  {d1*light*pd_farads/follower/window}
++ {tstart+0*tstrip+2*window}        {d1*light*pd_farads/follower/window}    {tstart+0*tstrip+2*window+tedge} 0
++ {tstart+1*tstrip+window}          0 {tstart+1*tstrip+window+tedge}  {d2*light*pd_farads/follower/window}
++ {tstart+1*tstrip+2*window}        {d2*light*pd_farads/follower/window}    {tstart+1*tstrip+2*window+tedge} 0
++ {tstart+2*tstrip+window}          0 {tstart+2*tstrip+window+tedge}  {d3*light*pd_farads/follower/window}
++ {tstart+2*tstrip+2*window}        {d3*light*pd_farads/follower/window}    {tstart+2*tstrip+2*window+tedge} 0
++ {tstart+3*tstrip+window}          0 {tstart+3*tstrip+window+tedge}  {d4*light*pd_farads/follower/window}
++ {tstart+3*tstrip+2*window}        {d4*light*pd_farads/follower/window}    {tstart+3*tstrip+2*window+tedge} 0
++ {tstart+4*tstrip+window}          0 {tstart+4*tstrip+window+tedge}  {d5*light*pd_farads/follower/window}
++ {tstart+4*tstrip+2*window}        {d5*light*pd_farads/follower/window}    {tstart+4*tstrip+2*window+tedge} 0 )
+.ends photodiode

@@ -1,0 +1,105 @@
+* ---------------------------------------------------------------------------
+* cta.spice -- charge-transfer amplifier with double sampling
+* ---------------------------------------------------------------------------
+* C_S (16 units) couples the column into the PMOS source; the PMOS sits in
+* its own n-well tied to the source. Auto-zero at V1: source held at VREFH,
+* gate diode-connected onto C_H and C_AZ. C_AZ is reset to VSS while CLAMP
+* is high and joins the drain only after the clamp, so the current at
+* release is about C*n*Vt/t (C = C_H + C_AZ, t = 450 ns), about 0.1 uA at
+* every corner whatever the threshold. The gate then holds on C_H.
+*
+* C_H is 20 units, not 2: the gate-to-well capacitance (about 20 fF, well
+* = source) makes the gate follow the source by Cgg/(C_H+Cgg), which widens
+* the subthreshold tail and bends the transfer; 2 units lost 0.1 of gain.
+* The n-well junction is drawn as XDWELL; it costs no gain, since the
+* source returns to its auto-zero level.
+
+.subckt cta COL OUT CLAMP AZ VREFH VDD VSS
+
+* ------------------------------------------------------------ drivers
+* AZ -> AZB -> AZD -> AZR: AZD opens the diode and C_AZ before AZR
+* releases the source, so the gate freezes with the source still held.
+XMAZ1P   AZB  AZ    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAZ1N   AZB  AZ    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAZ2P   AZD  AZB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAZ2N   AZD  AZB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAZ3P   AZR  AZD   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAZ3N   AZR  AZD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCL1P   CLB  CLAMP VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCL1N   CLB  CLAMP VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCL2P   CLD  CLB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCL2N   CLD  CLB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* ------------------------------------------------------------ column clamp
+XMCLAMP  COL  CLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 1 pF to VSS in 20 ns
+
+* ------------------------------------------------------------ sampling capacitor
+XCS00    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS01    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS02    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS03    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS04    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS05    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS06    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS07    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS08    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS09    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS10    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS11    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS12    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS13    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS14    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCS15    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* ------------------------------------------------------------ amplifier
+* Own n-well tied to the source: SRC rises to VREFH + 0.45 V.
+XMAMP    OUT  GATE  SRC   SRC  sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 16/0.5: weak inversion at 0.1 uA, DIBL 0.007
+XDWELL   VSS  SRC  sky130_fd_pr__model__parasitic__diode_pd2nw area=48 perim=28 $ its n-well, 8 um x 6 um
+XMHOLD   SRC  AZR   VREFH VDD  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 kOhm: C_S settles in 5 ns
+
+* ------------------------------------------------------------ gate hold
+XMDIODE  GATE AZD   OUT   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: leakage off the gate at ff_hot
+XCH00    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH01    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH02    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH03    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH04    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH05    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH06    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH07    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH08    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH09    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH10    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH11    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH12    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH13    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH14    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH15    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH16    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH17    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH18    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH19    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* ------------------------------------------------------------ auto-zero current
+* C_AZ joins the drain for AZ and not CLAMP (clocks b+1 to b+5).
+XMAZ     OUT  AZD   AZN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drain load
+XMAZCL   AZN  CLB   CAZ   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: in series with XMAZ
+XMAZRST  CAZ  CLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: C_AZ to VSS in 20 ns
+XCAZ00   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ01   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ02   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ03   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ04   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ05   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ06   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ07   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ08   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ09   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ10   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ11   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ12   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ13   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ14   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ15   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+.ends cta

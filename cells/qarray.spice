@@ -1,0 +1,129 @@
+* ---------------------------------------------------------------------------
+* qarray.spice -- quadrant capacitor array, selects, reset, averaging
+* ---------------------------------------------------------------------------
+* Four groups of 8 units: T0 (row 0, A), T1 (row 0, B), T2 (row 1, A),
+* T3 (row 1, B). Each group holds 4 units of B4, 2 of B3, 1 of B2 and one
+* single unit: B1 in T0 and T3, B0 in T1, the fixed unit in T2. A bit high
+* puts its bottoms at VREFH, low at VREFL.
+*
+* Pedestal offset: while AVG is low, the bottoms of B1, B0 and the fixed
+* unit (4 units) sit at VREFH; AVG moves them to VREFL. That takes exactly
+* 4 SAR steps off VTOP, by capacitor ratio, and leaves the gain alone. From
+* AVG on the array is the plain DAC (fixed unit at VREFL).
+* TRST also clears VTOP, which the averaging gates leave floating between
+* strips with the last conversion's charge.
+
+.subckt qarray INA INB SELR0 SELR1 TRST AVG B4 B3 B2 B1 B0 VTOP VREFH VREFL VDD VSS
+
+* ------------------------------------------------------------ drivers
+XMS0BP   S0B  SELR0 VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMS0BN   S0B  SELR0 VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMS0DP   S0D  S0B   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMS0DN   S0D  S0B   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMS1BP   S1B  SELR1 VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMS1BN   S1B  SELR1 VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMS1DP   S1D  S1B   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMS1DN   S1D  S1B   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMTRBP   TRB  TRST  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMTRBN   TRB  TRST  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMTRDP   TRD  TRB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMTRDN   TRD  TRB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAVBP   AVB  AVG   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAVBN   AVB  AVG   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAVDP   AVD  AVB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAVDN   AVD  AVB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* ------------------------------------------------------------ bottom switches
+* An inverter (NOR with AVB for B1, B0) from VDD, then an inverter between
+* VREFH and VREFL.
+XMB4NP   B4N  B4    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMB4NN   B4N  B4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOT4P  BOT4 B4N   VREFH VDD  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units: 3 ns at ss_cold
+XMBOT4N  BOT4 B4N   VREFL VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 1.4 V drive
+XMB3NP   B3N  B3    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMB3NN   B3N  B3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOT3P  BOT3 B3N   VREFH VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 units: 3 ns at ss_cold
+XMBOT3N  BOT3 B3N   VREFL VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 1.4 V drive
+XMB2NP   B2N  B2    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMB2NN   B2N  B2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOT2P  BOT2 B2N   VREFH VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOT2N  BOT2 B2N   VREFL VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 1.4 V drive
+XMB1NPA  B1M  B1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMB1NPB  B1N  AVB   B1M   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMB1NNA  B1N  B1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMB1NNB  B1N  AVB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOT1P  BOT1 B1N   VREFH VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOT1N  BOT1 B1N   VREFL VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 1.4 V drive
+XMB0NPA  B0M  B0    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMB0NPB  B0N  AVB   B0M   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMB0NNA  B0N  B0    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMB0NNB  B0N  AVB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOT0P  BOT0 B0N   VREFH VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOT0N  BOT0 B0N   VREFL VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 1.4 V drive
+* fixed unit
+XMBOTFP  BOTF AVD   VREFH VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMBOTFN  BOTF AVD   VREFL VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* ------------------------------------------------------------ group selects
+XMSELT0N INA  S0D   T0    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: top 0 to 0.5 V
+XMSELT0P INA  S0B   T0    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: top 0.5 to 0.9 V
+XMSELT1N INB  S0D   T1    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMSELT1P INB  S0B   T1    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMSELT2N INA  S1D   T2    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMSELT2P INA  S1B   T2    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMSELT3N INB  S1D   T3    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMSELT3P INB  S1B   T3    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* ------------------------------------------------------------ top reset
+XMRSTT0  T0   TRD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 300 fF in 10 ns
+XMRSTT1  T1   TRD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMRSTT2  T2   TRD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMRSTT3  T3   TRD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMRSTVTOP VTOP TRD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* ------------------------------------------------------------ averaging gates
+XMAVGT0N T0   AVD   VTOP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: top 0 to 0.7 V
+XMAVGT0P T0   AVB   VTOP  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: top 0.7 to 1.4 V
+XMAVGT1N T1   AVD   VTOP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAVGT1P T1   AVB   VTOP  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAVGT2N T2   AVD   VTOP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAVGT2P T2   AVB   VTOP  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAVGT3N T3   AVD   VTOP  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMAVGT3P T3   AVB   VTOP  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* ------------------------------------------------------------ units
+* Top plate c0 on the group top.
+XC00     T0   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC01     T0   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC02     T0   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC03     T0   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC04     T0   BOT3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC05     T0   BOT3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC06     T0   BOT2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC07     T0   BOT1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC10     T1   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC11     T1   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC12     T1   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC13     T1   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC14     T1   BOT3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC15     T1   BOT3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC16     T1   BOT2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC17     T1   BOT0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC20     T2   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC21     T2   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC22     T2   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC23     T2   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC24     T2   BOT3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC25     T2   BOT3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC26     T2   BOT2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC27     T2   BOTF sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC30     T3   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC31     T3   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC32     T3   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC33     T3   BOT4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC34     T3   BOT3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC35     T3   BOT3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC36     T3   BOT2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC37     T3   BOT1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+.ends qarray
