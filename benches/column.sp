@@ -36,7 +36,7 @@ XPD13 pd13 0 photodiode d1=0.06 d2=0.34 d3=0.34 d4=0.46
 .control
 set num_threads=1
 save v(pd00) v(pd01) v(pd02) v(pd03) v(pd10) v(pd11) v(pd12) v(pd13) v(xcolumn.auto_zero) v(xcolumn.select_row0) v(xcolumn.select_row1) v(xcolumn.col0) v(xcolumn.col1) v(xcolumn.col2) v(xcolumn.col3) i(vsupply) i(vrefhigh) i(vreflow) i(vbias)
-tran 0.5n $&tstop
+tran 5n $&tstop
 
 * ---------------------------------------------------------- energy, main strip
 let main_from = tstart + 3*tstrip

@@ -7,7 +7,9 @@ mbaquad cta bench: transfer of the core at six column differences
 * clock 25 (the SAR step on the array itself), three idle clocks. Strips 0
 * to 5 take the six column differences; strips 6 and 7 repeat 0.06 V and
 * 0.34 V with the group selects advanced by 1 ns against the auto-zero
-* release. Figures are read at fixed instants inside the run.
+* release. Figures are read at fixed instants inside the run. bend_steps
+* is the largest deviation of the 0.02, 0.20 and 0.40 V strips from the
+* line through the 0.06 V and 0.34 V strips, in SAR steps.
 
 * ------------------------------------------------------------ timing
 .param tclk   = 100n
@@ -143,6 +145,18 @@ let gain_advanced  = (top[7] - top[6])/(dcol[7] - dcol[6])
 let pedestal_steps = top[0]/sar_step
 let gate_drift_mv  = 1000*(g2 - g1)
 let sar_step_mv    = 1000*sar_step
+* bend: deviation from the line through the 0.06 V and 0.34 V strips, at
+* the 0.02, 0.20 and 0.40 V strips, in SAR steps; the largest magnitude
+let bend_2         = (top[1] - top[2] - gain*(dcol[1] - dcol[2]))/sar_step
+let bend_4         = (top[3] - top[2] - gain*(dcol[3] - dcol[2]))/sar_step
+let bend_6         = (top[5] - top[2] - gain*(dcol[5] - dcol[2]))/sar_step
+let bend_steps     = abs(bend_2)
+if abs(bend_4) > bend_steps
+  let bend_steps = abs(bend_4)
+end
+if abs(bend_6) > bend_steps
+  let bend_steps = abs(bend_6)
+end
 let transfer_mv_1  = 1000*top[0]
 let transfer_mv_2  = 1000*top[1]
 let transfer_mv_3  = 1000*top[2]
@@ -156,6 +170,7 @@ let column_mv_4    = 1000*dcol[3]
 let column_mv_5    = 1000*dcol[4]
 let column_mv_6    = 1000*dcol[5]
 print gain gain_advanced pedestal_steps sar_step_mv gate_drift_mv
+print bend_steps bend_2 bend_4 bend_6
 print transfer_mv_1 transfer_mv_2 transfer_mv_3 transfer_mv_4 transfer_mv_5 transfer_mv_6
 print column_mv_1 column_mv_2 column_mv_3 column_mv_4 column_mv_5 column_mv_6
 .endc

@@ -34,7 +34,7 @@ XPD13 pd13 0 photodiode
 .control
 set num_threads=1
 save i(vsupply) i(vrefhigh) i(vreflow) i(vbias)
-tran 0.5n $&tstop
+tran 5n $&tstop
 let from = tstop - 1u
 meas tran supply_charge  integ i(vsupply)  from=$&from to=$&tstop
 meas tran refhigh_charge integ i(vrefhigh) from=$&from to=$&tstop

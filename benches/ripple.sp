@@ -42,7 +42,7 @@ XPD13 pd13 0 photodiode d1=0.34 d2=0.34 d3=0.34 d4=0.34
 .control
 set num_threads=1
 save v(supply)
-tran 0.5n $&tstop
+tran 2n $&tstop
 meas tran supply_low  min v(supply) from=1u to=$&tstop
 meas tran supply_high max v(supply) from=1u to=$&tstop
 .endc

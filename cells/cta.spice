@@ -13,8 +13,25 @@
 * the subthreshold tail and bends the transfer; 2 units lost 0.1 of gain.
 * The n-well junction is drawn as XDWELL; it costs no gain, since the
 * source returns to its auto-zero level.
+*
+* Kick: the subthreshold tail forgets the source's starting level only a
+* few n*Vt above the auto-zero level, so small signals bend the transfer
+* (a larger release current, from a larger C_AZ, shrinks the bend only
+* logarithmically and lifts the pedestal and its corner spread as much).
+* Instead C_KICK (4 units) steps from VSS to VREFH with each transfer
+* (the group select high and CLAMP low), lifting the source by about
+* 0.2 V, so every transfer starts past the bend. The kick charge, 4 units
+* x 1.2 V, is removed exactly by 6 units x 0.8 V in each group (quadrant
+* array, row offset), stepped with the kick, so the drain keeps its room.
+* 4 units, not 2: 2 units (0.12 V) left 0.1 SAR step at the 0.02 V strip.
+* The kick line falls two gates after the group select opens.
+*
+* Drain reset: in the clamp clock of the transfer phase (CLAMP high, AZ
+* low) the drain and the selected group top go to VSS, so the charge the
+* drain picked up after the auto-zero release (corner dependent) never
+* reaches the group.
 
-.subckt cta COL OUT CLAMP AZ VREFH VDD VSS
+.subckt cta COL OUT CLAMP AZ SELR0 SELR1 VREFH VDD VSS
 
 * ------------------------------------------------------------ drivers
 * AZ -> AZB -> AZD -> AZR: AZD opens the diode and C_AZ before AZR
@@ -29,6 +46,25 @@ XMCL1P   CLB  CLAMP VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XMCL1N   CLB  CLAMP VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMCL2P   CLD  CLB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMCL2N   CLD  CLB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* third clamp stage: the drain reset trails AZD where both rise together
+XMCL3P   CLE  CLD   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMCL3N   CLE  CLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* drain reset = CLAMP and not AZ
+XMORSPA  ORSM CLE   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMORSPB  ORST AZD   ORSM  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMORSNA  ORST CLE   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMORSNB  ORST AZD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* kick = (SELR0 or SELR1) and not CLAMP
+XMSELPA  SELM SELR0 VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMSELPB  SELN SELR1 SELM  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMSELNA  SELN SELR0 VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMSELNB  SELN SELR1 VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMKCKPA  KCKM CLD   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMKCKPB  KCK  SELN  KCKM  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMKCKNA  KCK  CLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMKCKNB  KCK  SELN  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMKCKBP  KCKB KCK   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMKCKBN  KCKB KCK   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * ------------------------------------------------------------ column clamp
 XMCLAMP  COL  CLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 1 pF to VSS in 20 ns
@@ -56,6 +92,17 @@ XCS15    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMAMP    OUT  GATE  SRC   SRC  sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 16/0.5: weak inversion at 0.1 uA, DIBL 0.007
 XDWELL   VSS  SRC  sky130_fd_pr__model__parasitic__diode_pd2nw area=48 perim=28 $ its n-well, 8 um x 6 um
 XMHOLD   SRC  AZR   VREFH VDD  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 kOhm: C_S settles in 5 ns
+
+* ------------------------------------------------------------ kick
+XMKICKP  KICK KCKB  VREFH VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 4 units in 2 ns
+XMKICKN  KICK KCKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCK00    SRC  KICK sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCK01    SRC  KICK sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCK02    SRC  KICK sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCK03    SRC  KICK sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* ------------------------------------------------------------ drain reset
+XMORST   OUT  ORST  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drain and group, 300 fF, in 10 ns
 
 * ------------------------------------------------------------ gate hold
 XMDIODE  GATE AZD   OUT   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: leakage off the gate at ff_hot
@@ -85,21 +132,21 @@ XCH19    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMAZ     OUT  AZD   AZN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drain load
 XMAZCL   AZN  CLB   CAZ   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: in series with XMAZ
 XMAZRST  CAZ  CLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: C_AZ to VSS in 20 ns
-XCAZ00   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ01   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ02   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ03   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ04   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ05   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ06   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ07   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ08   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ09   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ10   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ11   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ12   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ13   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ14   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ15   CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ00    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ01    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ02    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ03    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ04    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ05    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ06    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ07    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ08    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ09    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ10    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ11    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ12    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ13    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ14    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ15    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .ends cta

@@ -78,8 +78,11 @@ XMPUP1 en_pull_m EN  VDD      VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 
 XMPUP2 en_pull en_on en_pull_m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------ ramp reset
-* 1 pF from 0.4 V back to VREFH within a clock at ss_cold
-XMRR RAMP rrst_b VREFH VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RAMP must be back at VREFH before the VTH precharge lets go in the same
+* clock: any rise left after it couples onto VTH through C_R (14 mV at
+* ss_cold with a 1 um switch, the right quadrant 4 codes low). Off with its
+* gate at VDD against a VREFH source, so the short channel does not leak.
+XMRR RAMP rrst_b VREFH VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------ C_SS
 * 15 units; with C_R, the trim units and junctions RAMP holds 17 to 24

@@ -9,8 +9,8 @@ mbaquad design notes
 1. Charge-transfer amplifier and array
 ======================================
 
-Each failure below was met in the cta bench on the schematic, at the corner
-named.
+Each failure below was met on the schematic, in the cta bench unless
+another run is named.
 
 1.1 Gain 1.71 with a narrow CTA and a two-unit gate hold
    Cause: the PMOS's subthreshold slope here is 50 to 57 mV a decade
@@ -66,16 +66,87 @@ named.
    Cause: a 10 GHz band integrated the switches' noise on the 15 fF top load.
    Fix: the band stops at 10 MHz; the wideband figure is printed apart.
 
-2. Logic and co-simulation
+1.11 Bend still 3 LSB after the larger release current
+   Cause: the tail's bend scales as nVt ln(1 + nVt C/(T I)), so a larger
+   auto-zero current shrinks it only logarithmically while the pedestal and
+   its spread over corners grow as fast. The whole column read 1.97 LSB at
+   tt and 3.09 LSB at ss_cold, about 2.5 LSB of it the bend (column run).
+   Fix: a 4-unit kick from VSS to VREFH onto the CTA source at the start of
+   each transfer, removed by 6 units of B4 and B3 per group that stand at
+   VREFH until the row's transfer starts (4 x 1.2 V = 6 x 0.8 V).
+
+1.12 Kick without the array offset
+   Cause: the drain rose to 1.12 V at 0.40 V, too close to the source.
+   Fix: the per-row offset lines of 1.11.
+
+1.13 Offset stepped together with the kick
+   Cause: the group top dipped to -0.5 V before the kick charge arrived,
+   and the off switches conducted; the gain fell to 1.67 at ff_hot.
+   Fix: B3 steps at once and B4 about 100 ns later (three long NMOS in
+   series discharging 4 units); 40 ns was too short at ff_hot, 150 ns
+   compressed the 0.40 V point at tt.
+
+1.14 Drain charge after the auto-zero
+   Cause: after the release the drain charged to about 1 V, and that
+   corner-dependent charge landed on the group.
+   Fix: the drain and the selected group top go to VSS while the column
+   is clamped in the transfer's first clock.
+
+1.15 Averaging gates too slow at ss_cold
+   Cause: minimum transmission gates near VTOP = 0.8 V at VDD = 1.62 V are
+   about 1 MOhm; the joined top settled with a 200 ns time constant, so the
+   left conversion, 200 ns after the join, read 2 to 4 codes off the right
+   one for a uniform strip (column run at ss_cold).
+   Fix: low-threshold gates, 1 um wide; the threshold's dummy copies follow.
+
+2. Conversion path
+==================
+
+2.1 Comparator output never flipped at 0.5 mV
+   Cause: the NAND latch sat on the regenerating nodes and loaded them
+   unequally by its held state.
+   Fix: equal inverters first, then a NOR latch.
+
+2.2 Ramp started 12 to 22 ns late
+   Cause: with the bias gated off, the mirror's diode gate decayed by
+   0.3 V between ramps, and the span at ss_cold fell to 0.95 of a step.
+   Fix: the bias is held on the gate by a switch that opens with EN.
+
+2.3 Mirror ratio moved by 2% at ss and ff
+   Cause: unequal cascode widths took the kit's width-dependent shift.
+   Fix: identical fingers on both sides.
+
+2.4 Trim range too narrow
+   Cause: 17 base units gave a range of 1.36, and ff_hot's code 7 still
+   read 1.044.
+   Fix: 15 base units and a 4:6 mirror, a range of 1.41.
+
+2.5 Idle current of 530 nA at ff_hot
+   Cause: minimum-length PMOS switches leak about 40 nA an um there.
+   Fix: switching PMOS of the conversion path at l = 0.3 um.
+
+2.6 Comparator offset sigma of 11 mV
+   Cause: minimum latch devices.
+   Fix: latch at l = 0.3 um and 2 um2 input devices, about 7.5 mV.
+
+2.7 Right quadrant 4 codes below the left at ss_cold
+   Cause: the RAMP reset switch (1 um, 0.3 um long) took about 200 ns to
+   bring RAMP back to VREFH after the left ramp, so RAMP was still rising
+   when the VTH precharge let go for the right conversion, and C_R carried
+   14 mV onto VTH (column run at ss_cold, VTH probed at each comparison).
+   Fix: a 4 um minimum-length reset switch, which settles within the
+   precharge clock.
+
+3. Logic and co-simulation
 ==========================
 
-2.1 Output vector hung the simulation
+3.1 Output vector hung the simulation
    Cause: the simulator's link to Icarus carries at most 32 bits a port; a
    36-bit output vector with the code on it hung the run.
    Fix: 28 bits of controls and valid; the code leaves through the logic's
    log line.
 
-2.2 Path to the compiled logic without its suffix
+3.2 Path to the compiled logic without its suffix
    Cause: without .vvp the link printed an error and went on with dead
    logic and exit 0.
    Fix: the full file name; the column report fails when a code is missing.

@@ -46,20 +46,24 @@ pending list of the sign-off configuration.
        fell to about 1.2; at ff_hot the diode switch's leakage moved the gate
        by 30 mV in a transfer.
      - high
-     - Two-unit MIM hold capacitor from the gate to VSS and a long-channel
-       diode switch.
+     - MIM hold capacitor from the gate to VSS and a long-channel diode
+       switch. The hold is 20 units, not 2: the gate-to-well capacitance
+       (well on the source) cost 0.1 of gain with 2 units.
      - cta_gain at every corner; the cta bench prints the gate drift over a
        transfer (under 1 mV at ff_hot).
    * - DR-3
      - The auto-zero current was undefined; a 0.5 LSB dark-end target forced
        a pedestal of 66 to 102 codes and clipped the 0.34 V fit strip at 255.
      - high
-     - About 60 nA at release from a switched capacitor on the references;
-       pedestal at most 3 SAR steps; the bend is judged by the fitted error
-       and carried by the model.
-     - The cta bench prints the pedestal in SAR steps and six transfer
-       points; the column bench prints every strip's codes (1 to 254 for the
-       fit strips and the main pattern).
+     - The release current is set by a 16-unit capacitor reset to VSS
+       (about C nVt/t at every corner); a 4-unit kick onto the source starts
+       every transfer past the bend, and its charge is removed exactly by 6
+       units of B4 and B3 per group held at VREFH until the row's transfer;
+       the residual pedestal is 0.5 to 3 SAR steps.
+     - The cta bench prints the pedestal in SAR steps, six transfer points
+       and the bend against the line through the fit points; the column
+       bench prints every strip's codes (1 to 254 for the fit strips and the
+       main pattern).
    * - DR-4
      - A model of one gain, unit weights, comparator offset and ramp slope
        missed the main pattern by 14 to 21 LSB (pedestal), 1 to 3 LSB (bend),
