@@ -150,3 +150,16 @@ another run is named.
    Cause: without .vvp the link printed an error and went on with dead
    logic and exit 0.
    Fix: the full file name; the column report fails when a code is missing.
+
+4. Limits not yet met
+=====================
+
+Each attempt at a limit still missed is recorded here with its figure.
+
+4.1 Quadrant error over 8 mismatch samples (limit 3 LSB)
+   Attempt 1: the column as built, with the kick and row offset in the
+   CTA, low-threshold averaging gates and the 4 um ramp reset; column bench
+   at tt with 8 fixed-seed samples. Samples 1 and 3 to 8 read 0.45 to 1.84
+   LSB; sample 2 reads 5.06 LSB, because its left quadrant codes 9 codes
+   below the right one on both uniform strips (a constant offset between
+   the quadrants, which the shared fit cannot remove).

@@ -190,3 +190,11 @@ def test_column_referred_error_follows_the_column_lines():
         body.append(" ".join(f"{value:.9g}" for value in row + columns))
     result = figures(log_text({(3, "left"): 3}), "\n".join([header] + body) + "\n")
     assert result["column_referred_error_lsb"] == pytest.approx(result["quadrant_error_lsb"], abs=0.3)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_left_right_offset_on_the_uniform_strips(side):
+    errors = {(1, side): 3, (2, side): 1}
+    result = figures(log_text(errors), wave_text())
+    assert result["left_right_offset_lsb"] == 3
+    assert figures(log_text(), wave_text())["left_right_offset_lsb"] == 0

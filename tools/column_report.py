@@ -210,6 +210,11 @@ def report(log_text, wave_text, swing, names, fit_strips, main_strip):
         for side in SIDES:
             figures.append((f"{name}_code_{side}", codes[(strip, side)]))
             figures.append((f"{name}_reference_mv_{side}", 1e3 * means[strip][side]))
+    # uniform strips: both quadrants see the same light, so any difference
+    # is an offset between the two conversions that no fit may hide
+    figures.append(("left_right_offset_lsb",
+                    max(abs(codes[(strip, "left")] - codes[(strip, "right")])
+                        for strip in fit_strips)))
     slope, intercept, errors = quadrant_error(codes, means, fit_strips, main_strip)
     figures.append(("fit_gain_codes_per_volt", slope))
     figures.append(("fit_offset_codes", intercept))
