@@ -68,5 +68,6 @@ let col3 = v(xcolumn.col3)
 set wr_singlescale
 set wr_vecnames
 wrdata column.data auto_zero select_row0 select_row1 pd00 pd01 pd02 pd03 pd10 pd11 pd12 pd13 col0 col1 col2 col3
+rusage time
 .endc
 .end

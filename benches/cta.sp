@@ -173,5 +173,6 @@ print gain gain_advanced pedestal_steps sar_step_mv gate_drift_mv
 print bend_steps bend_2 bend_4 bend_6
 print transfer_mv_1 transfer_mv_2 transfer_mv_3 transfer_mv_4 transfer_mv_5 transfer_mv_6
 print column_mv_1 column_mv_2 column_mv_3 column_mv_4 column_mv_5 column_mv_6
+rusage time
 .endc
 .end

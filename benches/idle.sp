@@ -43,5 +43,6 @@ meas tran bias_charge    integ i(vbias)    from=$&from to=$&tstop
 let current_na      = 1e9*(abs(supply_charge) + abs(refhigh_charge) + abs(reflow_charge))/1u
 let bias_current_na = 1e9*abs(bias_charge)/1u
 print current_na bias_current_na
+rusage time
 .endc
 .end

@@ -86,5 +86,6 @@ let top_gain_ratio = ac1.top_gain
 let input_uv_rms   = noise2.input_uv_rms
 let input_lsb_rms  = noise2.input_lsb_rms
 print top_gain_ratio input_uv_rms input_lsb_rms top_wideband_lsb_rms
+rusage time
 .endc
 .end

@@ -45,5 +45,6 @@ save v(supply)
 tran 2n $&tstop
 meas tran supply_low  min v(supply) from=1u to=$&tstop
 meas tran supply_high max v(supply) from=1u to=$&tstop
+rusage time
 .endc
 .end

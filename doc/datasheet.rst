@@ -92,9 +92,41 @@ group that stand at VREFH until the row's transfer starts (6 x 0.8 V).
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+The table below gives the characteristics from the sign-off run of
+2026-12-19 (signoff run signoff/mbaquad.toml). Every figure comes from the
+schematic with estimated wire loads; none comes from the model or an
+extracted layout, since neither exists yet.
+
+===================================  ===============  =====================  ==========
+Characteristic                       Limit            Schematic              Corner
+===================================  ===============  =====================  ==========
+Quadrant error after the fit         2 LSB (tt)       0.36 LSB               tt
+Quadrant error after the fit         3 LSB            1.31 LSB               ss_cold
+Quadrant error, 8 mismatch samples   3 LSB            5.06 LSB (missed)      tt
+CTA voltage gain                     1.7 to 2.05      1.84 to 1.90           all
+Code move under supply ripple        1 LSB            1 LSB                  all
+Energy per quadrant conversion       24 pJ            16.9 pJ                tt
+Bias energy per quadrant (apart)                      1.53 pJ                tt
+Idle current                         1000 nA          48 to 279 nA           all
+Input-referred noise (estimate)      0.5 LSB          0.024 to 0.031 LSB     all
+===================================  ===============  =====================  ==========
+
+The code scale follows from charge alone: a quadrant mean moves about 80 SAR
+steps a volt of column difference (640 codes), and 1 LSB is 3.125 mV at the
+DAC references. The measured CTA gain of about 1.87 rather than 2 comes from
+the group tops' switch junctions and the 15 fF selector and comparator load;
+full scale at the column line is therefore near 0.41 V.
 
 5. Verification status
 ======================
 
-VERIFICATION
+The column converts at transistor level in ngspice at tt, ss_cold and
+ff_hot, with the sequencer running in Icarus inside the same simulation.
+The parts below are not built yet and stand on the pending list of the
+sign-off configuration: the timed real-number model with its DNL and
+agreement rows, the logic bench around the model, the OpenROAD flow of the
+sequencer, the drawn core with its extracted simulation, and the planted
+faults in the model, the layout, the logic and the trim table. The quadrant
+error over 8 mismatch samples is missed in one sample (5.06 LSB, a
+left-right offset of 9 codes); its attempts are recorded in the design
+notes.

@@ -29,7 +29,47 @@ to fit the swing.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives each row of the specification with its limit and its
+worst figure over the corners, from the sign-off run `signoff run
+signoff/mbaquad.toml` of 2026-12-19 on this tree (every figure from the
+schematic: no layout is drawn yet, and no model is built yet).
+
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| quadrant_error_tt: quadrant codes after the two-point fit | at most 2 LSB | 0.36 LSB | tt | schematic | met |
+| quadrant_error: the same at every corner | at most 3 LSB | 1.31 LSB | ss_cold | schematic | met |
+| quadrant_error_mismatch: 8 fixed-seed mismatch samples | at most 3 LSB | 5.06 LSB | tt sample 2 | schematic | missed (samples 1, 3 to 8: 0.45 to 1.84 LSB) |
+| cta_gain: CTA voltage gain on the core | 1.7 to 2.05 | 1.836 to 1.900 | ff_hot, ss_cold | schematic | met |
+| supply_ripple: code move under 50 mV ripple | at most 1 LSB | 1 LSB | every corner | schematic | met |
+| energy: per quadrant conversion | at most 24 pJ | 16.9 pJ | tt | schematic | met |
+| idle_current: clock stopped | at most 1000 nA | 279 nA | ff_hot | schematic | met |
+| dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | none | | model | not built |
+| model_agreement | at most 1 LSB | none | | model | not built |
+| logic_bench, logic_reset | 0 | none | | logic | not built (around the model) |
+| flow_*: slack, derate, route | | none | | flow | not built |
+| energy_stretch (stretch) | at most 12 pJ | 16.9 pJ | tt | schematic | missed |
+| noise_stretch (stretch, estimate from .noise) | at most 0.5 LSB | 0.031 LSB | ff_hot | schematic | met |
+
+The same run printed the figures below, which no row judges. The bias
+current's energy is printed apart from the row's energy.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| fit strip 0.06 V, left / right code | 31 / 31 | 23 / 23 | 37 / 37 |
+| fit strip 0.34 V, left / right code | 210 / 210 | 203 / 202 | 215 / 215 |
+| main pattern, left / right code | 64 / 185 | 57 / 178 | 70 / 190 |
+| dark / over-range code (both sides) | 0 / 255 | 0 / 255 | 0 / 255 |
+| bias energy per quadrant | 1.53 pJ | 1.38 pJ | 1.68 pJ |
+| CTA pedestal | 1.66 steps | 0.76 steps | 2.31 steps |
+| CTA bend against the fit line | 0.044 step | 0.185 step | 0.049 step |
+| slope trim code (span over step) | 3 (1.018) | 1 (0.982) | 7 (0.993) |
+
+The ripple figure is 1 LSB at every corner, exactly at its limit. The
+photodiode is a bench model whose light is scaled at each corner so that the
+0.34 V fit strip gives 0.34 V on the column line; the reference of each pixel
+is its photodiode difference at the two sampling instants, so the follower's
+error is judged. The over-range strip is 0.46 V, because the measured gain of
+about 1.87 puts full scale near 0.41 V.
 
 ## 3. Use
 
