@@ -47,12 +47,17 @@ XMIRN enable_r_b enable_r VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 XMIRP enable_r_b enable_r VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------ transmission gates
-* L = 0.3: off-state leakage between the quadrants at ff_hot; the load is
-* only the comparator gate, so a few tens of kilohms settle within 1 ns
-XMGLN INL enable_l   OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMGLP INL enable_l_b OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMGRN INR enable_r   OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMGRP INR enable_r_b OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* L = 0.3: off-state leakage between the quadrants at ff_hot. The gate sits
+* inside the comparator's kick-back recovery (both inputs drop about 130 mV
+* at the strobe and the latch resolves 1.5 ns into the recovery), so its
+* resistance and threshold mismatch become input offset: at 0.42 um one
+* mismatch draw of +3 sigma set the left quadrant 9 codes below the right.
+* 2 um cuts the threshold sigma about 4x and the resistance 5x; the copies
+* in vth follow.
+XMGLN INL enable_l   OUT VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGLP INL enable_l_b OUT VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGRN INR enable_r   OUT VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGRP INR enable_r_b OUT VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------ output discharge
 * stacked long pair: subthreshold leakage off the selected top at ff_hot

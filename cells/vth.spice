@@ -92,10 +92,10 @@ XMSL2P vth_top VDD vth_top VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as
 * Left gate closed for good, right gate open with both ends on VTH so it
 * leaks nothing, output discharge open: VTH meets the comparator through
 * the same series gate and junctions as the array top.
-XMGLN vth_top VDD VTH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMGLP vth_top VSS VTH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMGRN VTH     VSS VTH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMGRP VTH     VDD VTH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMGLN vth_top VDD VTH VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGLP vth_top VSS VTH VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGRN VTH     VSS VTH VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGRP VTH     VDD VTH VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX1  VTH     VSS nx  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMX2  nx      VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

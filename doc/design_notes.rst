@@ -137,6 +137,17 @@ another run is named.
    Fix: a 4 um minimum-length reset switch, which settles within the
    precharge clock.
 
+2.8 Left quadrant 9 codes below the right in one mismatch sample
+   Cause: the selector's left NMOS drew a threshold 78 mV high (+3.1
+   sigma at 0.42/0.3 um). Both comparator inputs drop about 130 mV at the
+   strobe and recover through the selector and its copy in vth while the
+   latch resolves, so the switch's resistance is part of the comparator's
+   offset: left conversions saw a threshold 27 mV above the right ones
+   (column run at tt, sample 2; inputs of each block compared left against
+   right, and the swap of the selector's inputs moved the offset to the
+   right quadrant).
+   Fix: selector gates and their copies in vth 2 um wide.
+
 3. Logic and co-simulation
 ==========================
 
@@ -163,3 +174,7 @@ Each attempt at a limit still missed is recorded here with its figure.
    LSB; sample 2 reads 5.06 LSB, because its left quadrant codes 9 codes
    below the right one on both uniform strips (a constant offset between
    the quadrants, which the shared fit cannot remove).
+   Attempt 2: selector gates and their copies 2 um wide (design note 2.8),
+   after a diagnosis that found the whole offset in the comparator's
+   effective threshold and none in the cores. Result: see the pending list
+   and the README's table of results.
