@@ -12,7 +12,7 @@ TRIM      = build/trim/trim.csv build/trim/trim.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl synth trim column test unit rtl-test signoff pending clean
+.PHONY: all build rtl synth trim plots column test unit rtl-test signoff pending clean
 
 # ---------------------------------------------------------------- main job
 # Builds everything, then converts the column at the typical corner.
@@ -53,6 +53,12 @@ $(TRIM) &: cells/*.spice benches/trim.sp tools/trim_search.py tools/trim_table.p
 
 trim: $(TRIM)
 	$(PYTHON) tools/trim_table.py --commit data
+
+# ---------------------------------------------------------------- plots
+# Redraws doc/*.png from the last sign-off run (needs matplotlib).
+
+plots:
+	$(PYTHON) tools/plot_datasheet.py --run build/signoff/mbaquad/spec --output doc
 
 # ---------------------------------------------------------------- tests
 

@@ -100,15 +100,15 @@ extracted layout, since neither exists yet.
 ===================================  ===============  =====================  ==========
 Characteristic                       Limit            Schematic              Corner
 ===================================  ===============  =====================  ==========
-Quadrant error after the fit         2 LSB (tt)       0.36 LSB               tt
-Quadrant error after the fit         3 LSB            1.31 LSB               ss_cold
-Quadrant error, 8 mismatch samples   3 LSB            5.06 LSB (missed)      tt
+Quadrant error after the fit         2 LSB (tt)       0.81 LSB               tt
+Quadrant error after the fit         3 LSB            1.29 LSB               ss_cold
+Quadrant error, 8 mismatch samples   3 LSB            1.29 LSB               tt
 CTA voltage gain                     1.7 to 2.05      1.84 to 1.90           all
-Code move under supply ripple        1 LSB            1 LSB                  all
-Energy per quadrant conversion       24 pJ            16.9 pJ                tt
+Code move under supply ripple        1 LSB            2 LSB (missed)         ss_cold
+Energy per quadrant conversion       24 pJ            17.2 pJ                tt
 Bias energy per quadrant (apart)                      1.53 pJ                tt
 Idle current                         1000 nA          48 to 279 nA           all
-Input-referred noise (estimate)      0.5 LSB          0.024 to 0.031 LSB     all
+Input-referred noise (estimate)      0.5 LSB          0.020 to 0.031 LSB     all
 ===================================  ===============  =====================  ==========
 
 The code scale follows from charge alone: a quadrant mean moves about 80 SAR
@@ -116,6 +116,13 @@ steps a volt of column difference (640 codes), and 1 LSB is 3.125 mV at the
 DAC references. The measured CTA gain of about 1.87 rather than 2 comes from
 the group tops' switch junctions and the 15 fF selector and comparator load;
 full scale at the column line is therefore near 0.41 V.
+
+The plots below were drawn by tools/plot_datasheet.py from the same
+sign-off run, from the schematic.
+
+.. image:: cta_transfer.png
+
+.. image:: column_codes.png
 
 5. Verification status
 ======================
@@ -126,7 +133,6 @@ The parts below are not built yet and stand on the pending list of the
 sign-off configuration: the timed real-number model with its DNL and
 agreement rows, the logic bench around the model, the OpenROAD flow of the
 sequencer, the drawn core with its extracted simulation, and the planted
-faults in the model, the layout, the logic and the trim table. The quadrant
-error over 8 mismatch samples is missed in one sample (5.06 LSB, a
-left-right offset of 9 codes); its attempts are recorded in the design
-notes.
+faults in the model, the layout, the logic and the trim table. The code
+move under supply ripple is missed at ss_cold (2 LSB against 1); its
+attempts are recorded in the design notes.

@@ -162,19 +162,30 @@ another run is named.
    logic and exit 0.
    Fix: the full file name; the column report fails when a code is missing.
 
-4. Limits not yet met
-=====================
+4. Limits missed on the way
+===========================
 
-Each attempt at a limit still missed is recorded here with its figure.
+Each attempt at a limit missed during the work is recorded here with its
+figure, from the column or ripple bench on the schematic.
 
-4.1 Quadrant error over 8 mismatch samples (limit 3 LSB)
-   Attempt 1: the column as built, with the kick and row offset in the
-   CTA, low-threshold averaging gates and the 4 um ramp reset; column bench
-   at tt with 8 fixed-seed samples. Samples 1 and 3 to 8 read 0.45 to 1.84
-   LSB; sample 2 reads 5.06 LSB, because its left quadrant codes 9 codes
-   below the right one on both uniform strips (a constant offset between
-   the quadrants, which the shared fit cannot remove).
-   Attempt 2: selector gates and their copies 2 um wide (design note 2.8),
-   after a diagnosis that found the whole offset in the comparator's
-   effective threshold and none in the cores. Result: see the pending list
-   and the README's table of results.
+4.1 Quadrant error over 8 mismatch samples (limit 3 LSB), now met
+   Attempt 1: the column with the kick and row offset in the CTA,
+   low-threshold averaging gates and the 4 um ramp reset. Samples 1 and 3
+   to 8 read 0.45 to 1.84 LSB; sample 2 read 5.06 LSB, because its left
+   quadrant coded 9 codes below the right one on both uniform strips (a
+   constant offset between the quadrants, which the shared fit cannot
+   remove).
+   Attempt 2: selector gates and their copies 2 um wide (note 2.8). The
+   8 samples read 0.19 to 1.29 LSB (sign-off run).
+
+4.2 Code move under supply ripple at ss_cold (limit 1 LSB), open
+   The rippled run at ss_cold alternates between 1.62 and 1.67 V, so its
+   mean sits 25 mV above the clean run. The cause of the move is not
+   isolated yet.
+   With 0.42 um selector gates the move was 1 LSB at every corner. With
+   the 2 um gates of note 2.8 it is 2 LSB at ss_cold (tt 1, ff_hot 0;
+   sign-off run). A trial with 1 um gates read 3 LSB at ss_cold (ripple
+   bench alone), so the move does not follow the selector's width
+   monotonically. The comparator's effective threshold is set by its own
+   kick-back through the selector (note 2.8) and may depend on the supply;
+   less kick-back at the comparator's inputs is the next step to try.

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# plot_datasheet.py -- datasheet plots from a sign-off run
+# -----------------------------------------------------------------------------
+"""Draws the CTA transfer and the column codes from a sign-off run's logs."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+FIGURE  = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_figures(path):
+    """name = number lines of one log."""
+    if not path.is_file():
+        raise PlotError(f"no log at {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def series(figures, names):
+    try:
+        return [figures[name] for name in names]
+    except KeyError as error:
+        raise PlotError(f"figure {error} missing") from error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/mbaquad/spec")
+    parser.add_argument("--output", default="doc")
+    arguments = parser.parse_args(argv)
+    run = Path(arguments.run)
+    try:
+        transfers, codes = {}, {}
+        for corner in CORNERS:
+            cta = read_figures(run / "cta" / corner / "run.log")
+            transfers[corner] = (series(cta, [f"column_mv_{k}" for k in range(1, 7)]),
+                                 series(cta, [f"transfer_mv_{k}" for k in range(1, 7)]))
+            column = read_figures(run / "column" / corner / "post.log")
+            names = ["fit_low", "fit_high", "main"]
+            codes[corner] = (
+                series(column, [f"{name}_reference_mv_{side}" for name in names
+                                for side in ("left", "right")]),
+                series(column, [f"{name}_code_{side}" for name in names
+                                for side in ("left", "right")]))
+    except PlotError as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+
+    output = Path(arguments.output)
+    figure, axes = plot.subplots(figsize=(5, 3.4), dpi=100)
+    for corner in CORNERS:
+        axes.plot(*transfers[corner], marker="o", label=corner)
+    axes.set_xlabel("column difference V2 - V1 (mV)")
+    axes.set_ylabel("VTOP after averaging (mV)")
+    axes.set_title("CTA transfer on the core, schematic")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(output / "cta_transfer.png")
+
+    figure, axes = plot.subplots(figsize=(5, 3.4), dpi=100)
+    for corner in CORNERS:
+        axes.plot(*codes[corner], linestyle="none", marker="o", label=corner)
+    axes.set_xlabel("quadrant mean of photodiode differences (mV)")
+    axes.set_ylabel("code")
+    axes.set_title("Fit strips and main pattern, schematic")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(output / "column_codes.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -31,23 +31,24 @@ to fit the swing.
 
 The table below gives each row of the specification with its limit and its
 worst figure over the corners, from the sign-off run `signoff run
-signoff/mbaquad.toml` of 2026-12-19 on this tree (every figure from the
-schematic: no layout is drawn yet, and no model is built yet).
+signoff/mbaquad.toml` of 2026-12-19 on a clean clone of this tree. Every
+figure comes from the schematic: no layout is drawn and no model is built
+yet.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| quadrant_error_tt: quadrant codes after the two-point fit | at most 2 LSB | 0.36 LSB | tt | schematic | met |
-| quadrant_error: the same at every corner | at most 3 LSB | 1.31 LSB | ss_cold | schematic | met |
-| quadrant_error_mismatch: 8 fixed-seed mismatch samples | at most 3 LSB | 5.06 LSB | tt sample 2 | schematic | missed (samples 1, 3 to 8: 0.45 to 1.84 LSB) |
+| quadrant_error_tt: quadrant codes after the two-point fit | at most 2 LSB | 0.81 LSB | tt | schematic | met |
+| quadrant_error: the same at every corner | at most 3 LSB | 1.29 LSB | ss_cold | schematic | met |
+| quadrant_error_mismatch: 8 fixed-seed mismatch samples | at most 3 LSB | 1.29 LSB | tt sample 8 | schematic | met |
 | cta_gain: CTA voltage gain on the core | 1.7 to 2.05 | 1.836 to 1.900 | ff_hot, ss_cold | schematic | met |
-| supply_ripple: code move under 50 mV ripple | at most 1 LSB | 1 LSB | every corner | schematic | met |
-| energy: per quadrant conversion | at most 24 pJ | 16.9 pJ | tt | schematic | met |
+| supply_ripple: code move under 50 mV ripple | at most 1 LSB | 2 LSB | ss_cold | schematic | missed (tt 1, ff_hot 0), pending |
+| energy: per quadrant conversion | at most 24 pJ | 17.2 pJ | tt | schematic | met |
 | idle_current: clock stopped | at most 1000 nA | 279 nA | ff_hot | schematic | met |
-| dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | none | | model | not built |
-| model_agreement | at most 1 LSB | none | | model | not built |
-| logic_bench, logic_reset | 0 | none | | logic | not built (around the model) |
-| flow_*: slack, derate, route | | none | | flow | not built |
-| energy_stretch (stretch) | at most 12 pJ | 16.9 pJ | tt | schematic | missed |
+| dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | none | | model | not built, pending |
+| model_agreement | at most 1 LSB | none | | model | not built, pending |
+| logic_bench, logic_reset | 0 | none | | logic | not built around the model, pending |
+| flow_*: slack, derate, route | | none | | flow | not built, pending |
+| energy_stretch (stretch) | at most 12 pJ | 17.2 pJ | tt | schematic | missed |
 | noise_stretch (stretch, estimate from .noise) | at most 0.5 LSB | 0.031 LSB | ff_hot | schematic | met |
 
 The same run printed the figures below, which no row judges. The bias
@@ -55,21 +56,30 @@ current's energy is printed apart from the row's energy.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fit strip 0.06 V, left / right code | 31 / 31 | 23 / 23 | 37 / 37 |
-| fit strip 0.34 V, left / right code | 210 / 210 | 203 / 202 | 215 / 215 |
-| main pattern, left / right code | 64 / 185 | 57 / 178 | 70 / 190 |
-| dark / over-range code (both sides) | 0 / 255 | 0 / 255 | 0 / 255 |
-| bias energy per quadrant | 1.53 pJ | 1.38 pJ | 1.68 pJ |
+| fit strip 0.06 V, left / right code | 34 / 34 | 23 / 25 | 41 / 41 |
+| fit strip 0.34 V, left / right code | 214 / 214 | 204 / 204 | 219 / 219 |
+| main pattern, left / right code | 67 / 188 | 58 / 179 | 73 / 194 |
+| dark / over-range code, left | 0 / 255 | 0 / 255 | 1 / 255 |
+| energy per quadrant (row) / bias energy (apart) | 17.2 / 1.53 pJ | 14.6 / 1.38 pJ | 23.8 / 1.68 pJ |
+| idle current | 48 nA | 55 nA | 279 nA |
 | CTA pedestal | 1.66 steps | 0.76 steps | 2.31 steps |
 | CTA bend against the fit line | 0.044 step | 0.185 step | 0.049 step |
-| slope trim code (span over step) | 3 (1.018) | 1 (0.982) | 7 (0.993) |
+| slope trim code (span over step) | 3 (1.016) | 1 (0.981) | 7 (0.991) |
 
-The ripple figure is 1 LSB at every corner, exactly at its limit. The
-photodiode is a bench model whose light is scaled at each corner so that the
-0.34 V fit strip gives 0.34 V on the column line; the reference of each pixel
-is its photodiode difference at the two sampling instants, so the follower's
-error is judged. The over-range strip is 0.46 V, because the measured gain of
-about 1.87 puts full scale near 0.41 V.
+The photodiode is a bench model whose light is scaled at each corner so that
+the 0.34 V fit strip gives 0.34 V on the column line. The reference of each
+pixel is its photodiode difference at the two sampling instants, so the
+follower's error is judged. The over-range strip is 0.46 V, because the
+measured gain of about 1.87 puts full scale near 0.41 V. The dark strip is
+the first strip after reset, and codes 0 to 2.
+
+The two plots below were drawn by `make plots` (tools/plot_datasheet.py)
+from the same sign-off run, from the schematic: the CTA transfer on the core
+at the three corners, and the codes of the fit strips and the main pattern
+against their references.
+
+![CTA transfer](doc/cta_transfer.png)
+![Column codes](doc/column_codes.png)
 
 ## 3. Use
 
@@ -80,7 +90,9 @@ Two commands do all set-up and work on a fresh machine of the project's kind:
 | `make` | builds the logic and the trim table from source, then converts the column at the typical corner and prints its codes (the main job) |
 | `make test` | unit tests, the sequencer's self-checking test, the synthesis check, `signoff run signoff/mbaquad.toml`, and the pending list |
 
-`bash .ci/run` installs what is missing and runs `make test`.
+`bash .ci/run` installs what is missing and runs `make test`. `make trim`
+renews the committed trim table in data/, and `make plots` (which needs
+matplotlib) redraws the plots in doc/ from the last sign-off run.
 
 The project needs these tools, all on the machine image: `signoff` (the
 project's sign-off), ngspice 45 with the Icarus link of d_cosim, Icarus
@@ -105,4 +117,18 @@ signed off; `SIGNOFF OPEN` means that every failure stands on
 
 ## 5. CPU time
 
-CPU_TABLE
+The table below gives the ngspice analysis time of each bench run in the
+same sign-off run, on 8 cores shared by up to 8 runs, against the plan's
+budget of 0.7 CPU-minutes a strip. The spec check took 533 s of wall time.
+
+| Bench | Runs | Strips a run | Seconds a run | Minutes a strip | Budget a strip |
+|---|---|---|---|---|---|
+| column | 3 corners, 8 mismatch samples | 5 | 212 to 238 | 0.71 to 0.79 | 0.7 |
+| ripple | 3 corners | 5 | 232 to 256 | 0.77 to 0.85 | 0.7 |
+| idle | 3 corners | 1 and a 3 us wait | 47 to 51 | | |
+| cta | 3 corners, and 3 more for the planted fault | 6 short strips | 61 to 63 | | |
+| noise | 3 corners | none | 0.14 to 0.15 | | |
+| trim (make build) | 3 corners | none | about 50 | | |
+
+The column and ripple benches run 10 to 20% over the budget a strip. A whole
+`.ci/run` took about 18 minutes on this 8-core machine.
