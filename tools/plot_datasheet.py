@@ -39,6 +39,20 @@ def series(figures, names):
         raise PlotError(f"figure {error} missing") from error
 
 
+def draw(plot, curves, xlabel, ylabel, title, path, linestyle):
+    """One small plot, a curve for each corner."""
+    figure, axes = plot.subplots(figsize=(5, 3.4), dpi=100)
+    for corner in CORNERS:
+        axes.plot(*curves[corner], linestyle=linestyle, marker="o", label=corner)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/mbaquad/spec")
@@ -67,27 +81,10 @@ def main(argv=None):
     import matplotlib.pyplot as plot
 
     output = Path(arguments.output)
-    figure, axes = plot.subplots(figsize=(5, 3.4), dpi=100)
-    for corner in CORNERS:
-        axes.plot(*transfers[corner], marker="o", label=corner)
-    axes.set_xlabel("column difference V2 - V1 (mV)")
-    axes.set_ylabel("VTOP after averaging (mV)")
-    axes.set_title("CTA transfer on the core, schematic")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(output / "cta_transfer.png")
-
-    figure, axes = plot.subplots(figsize=(5, 3.4), dpi=100)
-    for corner in CORNERS:
-        axes.plot(*codes[corner], linestyle="none", marker="o", label=corner)
-    axes.set_xlabel("quadrant mean of photodiode differences (mV)")
-    axes.set_ylabel("code")
-    axes.set_title("Fit strips and main pattern, schematic")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(output / "column_codes.png")
+    draw(plot, transfers, "column difference V2 - V1 (mV)", "VTOP after averaging (mV)",
+         "CTA transfer on the core, schematic", output / "cta_transfer.png", "-")
+    draw(plot, codes, "quadrant mean of photodiode differences (mV)", "code",
+         "Fit strips and main pattern, schematic", output / "column_codes.png", "none")
     return 0
 
 
