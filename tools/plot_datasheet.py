@@ -5,12 +5,13 @@
 """Draws the CTA transfer and the column codes from a sign-off run's logs."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+from column_report import SIDES
+from trim_search import parse_figures
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
-FIGURE  = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
 class PlotError(Exception):
@@ -21,15 +22,7 @@ def read_figures(path):
     """name = number lines of one log."""
     if not path.is_file():
         raise PlotError(f"no log at {path}")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
+    return parse_figures(path.read_text())
 
 
 def series(figures, names):
@@ -69,9 +62,9 @@ def main(argv=None):
             names = ["fit_low", "fit_high", "main"]
             codes[corner] = (
                 series(column, [f"{name}_reference_mv_{side}" for name in names
-                                for side in ("left", "right")]),
+                                for side in SIDES]),
                 series(column, [f"{name}_code_{side}" for name in names
-                                for side in ("left", "right")]))
+                                for side in SIDES]))
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
