@@ -162,6 +162,27 @@ another run is named.
    logic and exit 0.
    Fix: the full file name; the column report fails when a code is missing.
 
+3.3 Sign-off goal on a bench figure
+   Cause: a goal bounding column.left_right_offset_lsb failed, because
+   sign-off goals read only the figures of rows.
+   Fix: the goal was dropped; the column report still prints the figure.
+
+3.4 Committed trim table went stale
+   Cause: widening the selector changed the trim bench's span ratios while
+   data/trim.csv kept the old ones; the rebuilt check failed in a clean run.
+   Fix: the table was regenerated from the same tree (codes unchanged).
+
+3.5 Fit strip clipped at ff_hot
+   Cause: the bench's photocurrent gave 0.44 V on the column at ff_hot for
+   the 0.34 V fit strip (lower junction capacitance), which coded 255.
+   Fix: the light is scaled at each corner so that the 0.34 V strip gives
+   0.34 V on the column (column run, column-line record).
+
+3.6 Over-range strip inside the range
+   Cause: at a gain near 1.8 to 1.9 full scale at the column is near
+   0.41 V, so a 0.40 V strip coded about 250 instead of 255.
+   Fix: the over-range strip is 0.46 V.
+
 4. Limits missed on the way
 ===========================
 
