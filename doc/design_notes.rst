@@ -148,8 +148,8 @@ another run is named.
    right quadrant).
    Fix: selector gates and their copies in vth 2 um wide.
 
-3. Logic and co-simulation
-==========================
+3. Logic, benches and sign-off
+==============================
 
 3.1 Output vector hung the simulation
    Cause: the simulator's link to Icarus carries at most 32 bits a port; a
