@@ -1,6 +1,6 @@
-mbaquad column bench: dark, fit, main and over-range strips
+mbaquad column bench: dark, fit and main strips
 * -----------------------------------------------------------------------------
-* column.sp -- whole column at transistor level, five strips
+* column.sp -- whole column at transistor level, four strips
 * -----------------------------------------------------------------------------
 
 * ------------------------------------------------------------ timing
@@ -8,7 +8,7 @@ mbaquad column bench: dark, fit, main and over-range strips
 .param tstrip = {54*tclk}
 .param treset = 125n
 .param tstart = 200n
-.param strips = 5
+.param strips = 4
 .param tstop  = {tstart + strips*tstrip + 2*tclk}
 .param tclockstop = {2*tstop}
 .csparam tstart = {tstart}
@@ -22,16 +22,16 @@ VSUPPLY supply 0 {vdd}
 
 * ------------------------------------------------------------ light
 * Target column differences V2 - V1 in volts: dark, 0.06 V and 0.34 V fit
-* strips, the main pattern, and 0.46 V over range (full scale at the
-* measured gain of about 1.8 is near 0.42 V).
-XPD00 pd00 0 photodiode d1=0.06 d2=0.34 d3=0.02 d4=0.46
-XPD01 pd01 0 photodiode d1=0.06 d2=0.34 d3=0.20 d4=0.46
-XPD02 pd02 0 photodiode d1=0.06 d2=0.34 d3=0.28 d4=0.46
-XPD03 pd03 0 photodiode d1=0.06 d2=0.34 d3=0.36 d4=0.46
-XPD10 pd10 0 photodiode d1=0.06 d2=0.34 d3=0.08 d4=0.46
-XPD11 pd11 0 photodiode d1=0.06 d2=0.34 d3=0.14 d4=0.46
-XPD12 pd12 0 photodiode d1=0.06 d2=0.34 d3=0.22 d4=0.46
-XPD13 pd13 0 photodiode d1=0.06 d2=0.34 d3=0.34 d4=0.46
+* strips, and the main pattern. The over-range strip runs in the range
+* bench, so the mismatch samples carry only the strips the fit needs.
+XPD00 pd00 0 photodiode d1=0.06 d2=0.34 d3=0.02
+XPD01 pd01 0 photodiode d1=0.06 d2=0.34 d3=0.20
+XPD02 pd02 0 photodiode d1=0.06 d2=0.34 d3=0.28
+XPD03 pd03 0 photodiode d1=0.06 d2=0.34 d3=0.36
+XPD10 pd10 0 photodiode d1=0.06 d2=0.34 d3=0.08
+XPD11 pd11 0 photodiode d1=0.06 d2=0.34 d3=0.14
+XPD12 pd12 0 photodiode d1=0.06 d2=0.34 d3=0.22
+XPD13 pd13 0 photodiode d1=0.06 d2=0.34 d3=0.34
 
 .control
 set num_threads=1

@@ -6,15 +6,17 @@
 * the photodiode stands still while it is sampled. The deck defines tclk,
 * tstrip, tstart and the light of each strip as a target column difference.
 * The current assumes 18 fF at the node and a follower gain of 0.8, scaled
-* at each corner (told apart by its supply) so that the 0.34 V fit strip
-* gives 0.34 V on the column; the scales come from the column bench's
-* column-line record at each corner.
+* by process so that the 0.34 V fit strip gives about 0.34 V on the column
+* at the three corners (scales from the column-line record at each). The
+* process is read from the kit's threshold shift of the follower's device,
+* so a crossed corner keeps its process's light whatever its supply.
 
 .param tedge      = 1n
 .param window     = {26*tclk}
 .param pd_farads  = 18f
 .param follower   = 0.8
-.param light      = {vdd < 1.7 ? 1.0 : (vdd > 1.9 ? 0.766 : 0.893)}
+.param shift      = {sw_vth0_sky130_fd_pr__nfet_01v8_lvt}
+.param light      = {shift > 0.01 ? 1.0 : (shift < -0.01 ? 0.766 : 0.893)}
 
 .subckt photodiode PD VSS d1=0 d2=0 d3=0 d4=0 d5=0
 XJUNCTION VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=16 perim=16

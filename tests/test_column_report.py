@@ -13,16 +13,17 @@ import column_report as report  # noqa: E402
 SWING   = 1.8
 CLOCK   = 100e-9
 STRIP   = 54 * CLOCK
-NAMES   = ["dark", "fit_low", "fit_high", "main", "over_range"]
+NAMES   = ["dark", "fit_low", "fit_high", "main"]
+PLAN    = [0.0, 0.06, 0.34, None]    # uniform level of each strip, None: main
 GAIN    = 640.0                  # codes per volt
 OFFSET  = 12.0                   # codes
 RESET   = 1.2                    # photodiode reset level, volts
 
 # ----------------------------------------------------------------------------- synthetic run
 
-def strip_pixels(strip):
+def strip_pixels(strip, plan=PLAN):
     """Pixel differences of one strip, unequal within each quadrant."""
-    base = [0.0, 0.06, 0.34, None, 0.40][strip]
+    base = plan[strip]
     if base is not None:
         return {(row, column): base for row in range(2) for column in range(4)}
     main = [[0.02, 0.20, 0.28, 0.36], [0.08, 0.14, 0.22, 0.34]]
@@ -33,10 +34,13 @@ def pulse(time, start, stop):
     return SWING if start <= time < stop else 0.0
 
 
-def wave_text(strips=5, drop_select=False):
+def wave_text(plan=PLAN, drop_select=False, column_offset=None):
     """wrdata-like table: controls by the strip timing, photodiodes stepped."""
     names = ["time", "auto_zero", "select_row0", "select_row1"] + [
         f"pd{row}{column}" for row in range(2) for column in range(4)]
+    if column_offset:
+        names += [f"col{column}" for column in range(4)]
+    strips = len(plan)
     lines = [" ".join(names)]
     step = CLOCK / 4
     for index in range(int(strips * STRIP / step) + 2):
@@ -48,22 +52,31 @@ def wave_text(strips=5, drop_select=False):
         values.append(SWING if (0 <= clock < 5.5 or 12 <= clock < 17.5) else 0.0)
         values.append(SWING if 6 <= clock < 11.5 else 0.0)
         values.append(0.0 if drop_select else (SWING if 18 <= clock < 23.5 else 0.0))
-        pixels = strip_pixels(min(strip, strips - 1))
+        pixels = strip_pixels(min(strip, strips - 1), plan)
         for row in range(2):
             for column in range(4):
                 reset_clock = 12 * row + 6
                 level = RESET if clock >= reset_clock else RESET - pixels[(row, column)]
                 values.append(level)
+        if column_offset:
+            # column lines follow the photodiode of the row being read, and
+            # one column adds a known step to its reset level
+            row = 1 if clock >= 12 else 0
+            for column in range(4):
+                level = values[4 + 4 * row + column]
+                if (strip, column) == column_offset[:2] and clock >= 12 * row + 6:
+                    level += column_offset[2]
+                values.append(level)
         lines.append(" ".join(f"{value:.9g}" for value in values))
     return "\n".join(lines) + "\n"
 
 
-def log_text(errors=None, strips=5, garble=None):
+def log_text(errors=None, plan=PLAN, garble=None):
     """Code lines on the exact law, with chosen errors in codes."""
     errors = errors or {}
     lines = ["ngspice banner", "energy_pj = 20"]
-    for strip in range(strips):
-        pixels = strip_pixels(strip)
+    for strip in range(len(plan)):
+        pixels = strip_pixels(strip, plan)
         for side, columns in (("left", (0, 1)), ("right", (2, 3))):
             mean = sum(pixels[(row, column)] for row in range(2) for column in columns) / 4
             code = round(GAIN * mean + OFFSET + errors.get((strip, side), 0))
@@ -82,7 +95,7 @@ def figures(log, waves):
 
 def test_references_follow_the_photodiode_steps():
     references = report.pixel_references(report.read_waveforms(wave_text()), SWING)
-    assert len(references) == 5
+    assert len(references) == 4
     assert references[3][(0, 1)] == pytest.approx(0.20, abs=1e-9)
     assert references[3][(1, 3)] == pytest.approx(0.34, abs=1e-9)
     assert references[0][(1, 2)] == pytest.approx(0.0, abs=1e-9)
@@ -117,7 +130,7 @@ def test_worst_quadrant_in_both_orders(errors):
 
 def test_shared_fit_sees_an_offset_between_quadrants():
     # right reads 2 codes high in every strip: separate fits would hide it
-    errors = {(strip, "right"): 2 for strip in range(5)}
+    errors = {(strip, "right"): 2 for strip in range(4)}
     result = figures(log_text(errors), wave_text())
     assert result["quadrant_error_lsb"] == pytest.approx(1.0, abs=0.6)
     assert result["main_error_lsb_right"] > 0 > result["main_error_lsb_left"]
@@ -165,7 +178,23 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["quadrant_error_lsb"]) == pytest.approx(2.0, abs=0.6)
+    assert "over_range_code_left" not in lines
+
+
+def test_range_run_prints_codes_without_fit(tmp_path):
+    plan = [0.0, 0.46]
+    (tmp_path / "run.log").write_text(log_text(plan=plan))
+    (tmp_path / "column.data").write_text(wave_text(plan=plan))
+    script = os.path.join(os.path.dirname(__file__), "..", "tools", "column_report.py")
+    result = subprocess.run([sys.executable, script, "--directory", str(tmp_path),
+                             "--swing", str(SWING), "--strips", "dark,over_range", "--fit", ""],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert int(lines["over_range_code_left"]) == 255
+    assert int(lines["dark_code_right"]) == 12
+    assert float(lines["over_range_reference_mv_left"]) == pytest.approx(460.0, abs=0.1)
+    assert "quadrant_error_lsb" not in lines
 
 
 def test_code_line_after_progress_text_is_read():
@@ -175,21 +204,14 @@ def test_code_line_after_progress_text_is_read():
         log_text().splitlines())[(3, "left")]
 
 
-def test_column_referred_error_follows_the_column_lines():
-    # column lines that carry half of each photodiode step read the same error
-    text = wave_text()
-    lines = text.splitlines()
-    names = lines[0].split()
-    rows = [list(map(float, line.split())) for line in lines[1:]]
-    header = " ".join(names + [f"col{column}" for column in range(4)])
-    body = []
-    for row in rows:
-        values = dict(zip(names, row))
-        clock = (values["time"] % STRIP) / CLOCK
-        columns = [0.5 * values[f"pd{1 if clock >= 12 else 0}{column}"] for column in range(4)]
-        body.append(" ".join(f"{value:.9g}" for value in row + columns))
-    result = figures(log_text({(3, "left"): 3}), "\n".join([header] + body) + "\n")
-    assert result["column_referred_error_lsb"] == pytest.approx(result["quadrant_error_lsb"], abs=0.3)
+def test_column_referred_error_reads_the_column_lines():
+    # codes follow the photodiodes exactly; column 2 adds 20 mV to both of
+    # its main-strip steps, so only the column-referred figure sees 10 mV on
+    # the right quadrant's mean, 6.4 codes
+    waves = wave_text(column_offset=(3, 2, 0.020))
+    result = figures(log_text(), waves)
+    assert result["quadrant_error_lsb"] < 0.6
+    assert result["column_referred_error_lsb"] == pytest.approx(GAIN * 0.010, abs=0.6)
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -198,3 +220,14 @@ def test_left_right_offset_on_the_uniform_strips(side):
     result = figures(log_text(errors), wave_text())
     assert result["left_right_offset_lsb"] == 3
     assert figures(log_text(), wave_text())["left_right_offset_lsb"] == 0
+
+
+def test_code_above_255_fails():
+    with pytest.raises(report.RecordError):
+        figures(log_text(garble="quadrant_code strip=3 side=left code=300 time_ns=0"), wave_text())
+
+
+def test_repeated_code_line_fails():
+    repeated = "quadrant_code strip=1 side=right code=50 time_ns=0"
+    with pytest.raises(report.RecordError):
+        figures(log_text(garble=repeated), wave_text())

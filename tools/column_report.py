@@ -210,6 +210,9 @@ def report(log_text, wave_text, swing, names, fit_strips, main_strip):
         for side in SIDES:
             figures.append((f"{name}_code_{side}", codes[(strip, side)]))
             figures.append((f"{name}_reference_mv_{side}", 1e3 * means[strip][side]))
+    if not fit_strips:
+        return figures
+
     # uniform strips: both quadrants see the same light, so any difference
     # is an offset between the two conversions that no fit may hide
     figures.append(("left_right_offset_lsb",
@@ -239,15 +242,16 @@ def main(argv=None):
     parser.add_argument("--waves", default="column.data")
     parser.add_argument("--swing", type=float,
                         default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--strips", default="dark,fit_low,fit_high,main,over_range")
+    parser.add_argument("--strips", default="dark,fit_low,fit_high,main")
     parser.add_argument("--fit", default="fit_low,fit_high")
     parser.add_argument("--main", default="main")
     arguments = parser.parse_args(argv)
 
     names = arguments.strips.split(",")
     try:
-        fit_strips = [names.index(name) for name in arguments.fit.split(",")]
-        main_strip = names.index(arguments.main)
+        # no fit strips: codes and references only
+        fit_strips = [names.index(name) for name in arguments.fit.split(",") if name]
+        main_strip = names.index(arguments.main) if fit_strips else None
     except ValueError:
         print("column_report: fit or main strip not among the strips", file=sys.stderr)
         return 2
