@@ -9,6 +9,7 @@ CORNERS   = tt ss_cold ff_hot
 RTL       = rtl/mbaquad_sequencer.sv rtl/mbaquad_cosim.sv
 COSIM     = build/rtl/mbaquad_cosim.vvp
 TRIM      = build/trim/trim.csv build/trim/trim.spice
+JOBS     ?= $(shell nproc)
 
 export TMPDIR := /tmp
 
@@ -22,7 +23,8 @@ all: build column
 build: rtl synth $(TRIM)
 
 column: rtl
-	$(SIGNOFF) sim $(CONFIG) column --corner tt
+	@echo "column: converting four strips at tt, one simulation (several minutes)"
+	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0 -j 1
 
 # ---------------------------------------------------------------- logic
 
@@ -49,7 +51,7 @@ build/rtl/sequencer_synth.txt: rtl/mbaquad_sequencer.sv
 # also renews the committed copies in data/.
 
 $(TRIM) &: cells/*.spice benches/trim.sp tools/trim_search.py tools/trim_table.py
-	$(PYTHON) tools/trim_table.py --config $(CONFIG)
+	$(PYTHON) tools/trim_table.py --config $(CONFIG) --jobs $(JOBS)
 
 trim: $(TRIM)
 	$(PYTHON) tools/trim_table.py --commit data
@@ -71,7 +73,7 @@ rtl-test: rtl
 	bash tests/rtl/run.sh
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:
 	@echo "---- signoff/pending"

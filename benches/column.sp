@@ -39,15 +39,8 @@ save v(pd00) v(pd01) v(pd02) v(pd03) v(pd10) v(pd11) v(pd12) v(pd13) v(xcolumn.a
 tran 5n $&tstop
 
 * ---------------------------------------------------------- energy, main strip
-let main_from = tstart + 3*tstrip
-let main_to   = tstart + 4*tstrip
-meas tran supply_charge    integ i(vsupply)  from=$&main_from to=$&main_to
-meas tran refhigh_charge   integ i(vrefhigh) from=$&main_from to=$&main_to
-meas tran reflow_charge    integ i(vreflow)  from=$&main_from to=$&main_to
-meas tran bias_charge      integ i(vbias)    from=$&main_from to=$&main_to
-let energy_pj      = -1e12*(supply_volts*supply_charge + 1.2*refhigh_charge + 0.4*reflow_charge)/2
-let bias_energy_pj = -1e12*supply_volts*bias_charge/2
-print energy_pj bias_energy_pj
+let energy_from = tstart + 3*tstrip
+let energy_to   = tstart + 4*tstrip
 
 * ---------------------------------------------------------- sampling record
 let auto_zero   = v(xcolumn.auto_zero)
@@ -70,4 +63,5 @@ set wr_vecnames
 wrdata column.data auto_zero select_row0 select_row1 pd00 pd01 pd02 pd03 pd10 pd11 pd12 pd13 col0 col1 col2 col3
 rusage time
 .endc
+.include $ROOT/benches/energy.spice
 .end

@@ -35,14 +35,9 @@ XPD13 pd13 0 photodiode
 set num_threads=1
 save i(vsupply) i(vrefhigh) i(vreflow) i(vbias)
 tran 5n $&tstop
-let from = tstop - 1u
-meas tran supply_charge  integ i(vsupply)  from=$&from to=$&tstop
-meas tran refhigh_charge integ i(vrefhigh) from=$&from to=$&tstop
-meas tran reflow_charge  integ i(vreflow)  from=$&from to=$&tstop
-meas tran bias_charge    integ i(vbias)    from=$&from to=$&tstop
-let current_na      = 1e9*(abs(supply_charge) + abs(refhigh_charge) + abs(reflow_charge))/1u
-let bias_current_na = 1e9*abs(bias_charge)/1u
-print current_na bias_current_na
+let current_from = tstop - 1u
+let current_to   = tstop
 rusage time
 .endc
+.include $ROOT/benches/current.spice
 .end

@@ -35,6 +35,13 @@ def test_closest_wins_in_both_orders():
     assert trim_search.pick_code([1.03, 0.98], 1.0)[0] == 1
 
 
+@pytest.mark.parametrize("spans", [[0.75, 1.25], [1.25, 0.75]])
+def test_tie_takes_the_lower_code_in_both_orders(spans):
+    code, ratio, _ = trim_search.pick_code(spans, 1.0)
+    assert code == 0
+    assert ratio == spans[0]
+
+
 def test_double_span_moves_the_code():
     figures = trim_search.parse_figures(KNOWN.read_text())
     doubled = [2 * span for span in trim_search.spans(figures)]

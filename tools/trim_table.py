@@ -78,9 +78,11 @@ def spice_text(rows, config):
 
 
 # ------------------------------------------------------------ runs
-def run_corners(config, out):
+def run_corners(config, out, jobs):
     command = ["signoff", "sim", config, "trim", "--corner", ",".join(CORNERS),
-               "-j", str(len(CORNERS)), "--out", str(out)]
+               "-j", str(jobs), "--out", str(out)]
+    print(f"trim: searching the slope trim at {', '.join(CORNERS)} on {jobs} cores",
+          flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise TableError(f"{' '.join(command)} exit {done.returncode}\n{done.stdout}{done.stderr}")
@@ -97,6 +99,7 @@ def run_corners(config, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default="signoff/mbaquad.toml")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at once")
     parser.add_argument("--commit", metavar="DIR",
                         help="copy the built table into DIR instead of running")
     arguments = parser.parse_args()
@@ -108,7 +111,7 @@ def main():
                 shutil.copyfile(BUILD / name, Path(arguments.commit) / name)
             return 0
         BUILD.mkdir(parents=True, exist_ok=True)
-        rows = run_corners(arguments.config, BUILD / "signoff")
+        rows = run_corners(arguments.config, BUILD / "signoff", max(1, arguments.jobs))
         for corner, code, ratio in rows:
             print(f"{corner}: code = {code}, span_ratio = {ratio:.4f}")
         (BUILD / "trim.csv").write_text(table_text(rows, arguments.config))
