@@ -13,7 +13,7 @@ JOBS     ?= $(shell nproc)
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl synth trim plots column test unit rtl-test signoff pending clean
+.PHONY: all build rtl synth trim plots column crossed test unit rtl-test signoff pending clean
 
 # ---------------------------------------------------------------- main job
 # Builds everything, then converts the column at the typical corner.
@@ -61,6 +61,16 @@ trim: $(TRIM)
 
 plots:
 	$(PYTHON) tools/plot_datasheet.py --run build/signoff/mbaquad/spec --output doc
+
+# ---------------------------------------------------------------- crossed corners
+# Each block's shortest bench once at the crossings of the specification's
+# ranges; not part of CI. The results are recorded in the design notes.
+
+CROSSED = ss_high_cold,ff_low_hot,ss_low_hot,ff_high_cold,ss_cold_passives_low,ff_hot_passives_high
+
+crossed: rtl
+	$(SIGNOFF) sim crossings/corners.toml cta trim --corner $(CROSSED) --samples 0 \
+	    -j $(JOBS) --out build/crossed
 
 # ---------------------------------------------------------------- tests
 
