@@ -11,10 +11,14 @@ mbaquad noise bench: temporal noise of the CTA transfer at the array top
 * transfers of a quadrant; two are simulated and the variance doubled.
 * The band ends at 10 MHz: the CTA's noise rolls off at gm/(2 pi C_S),
 * about 0.4 MHz. Above it lies the switches' thermal noise on the 15 fF
-* top load (kT/C, about 0.5 mV over 10 GHz), which the comparator filters
-* and which belongs to the comparator's own budget; it is printed apart as
-* top_wideband_lsb_rms. Left out: the sampled kT/C of the auto-zero (gate
-* on C_H + C_AZ) and of the top reset, each smaller than the transfer term.
+* top load, printed apart as top_wideband_lsb_rms.
+*
+* Sampled terms, added in quadrature as estimates from the unit capacitor
+* at the corner: the top reset (kT over the 32 units of the joined top),
+* the VTH precharge (kT over its 32 units), and the auto-zero (kT over the
+* 20-unit gate hold, times the gain of 2, averaged over four transfers).
+* The comparator's input noise comes from .noise in its integration phase,
+* integrated to 1 GHz, about the inverse of twice its integration time. None of these is a periodic noise analysis.
 * The default sparse solver: KLU gives wrong .noise results.
 
 .options sparse
@@ -46,6 +50,25 @@ CTOP   vtop  0 15f
 
 XDUT cola colb clamp az selr0 selr1 trst avg bits bits bits bits bits vtop vrefh vrefl vdd 0 core
 
+* ------------------------------------------------------------ unit and temperature
+VUNIT  unit_top 0 0 ac 1
+XUNIT  unit_top 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+BKELVIN kelvin  0 V = temper + 273.15
+
+* ------------------------------------------------------------ comparator
+* Integration phase: clock high, both inputs at the threshold's level, the
+* latch outputs held at VDD as just after reset, so the latch has not yet
+* regenerated. The held outputs' currents, differenced through 10 kOhm
+* transresistances, carry the input pair's and the latch NMOS's noise.
+VCMPP  cmp_p  0 0.8 ac 0
+VCMPN  cmp_n  0 0.8
+VCMPCK cmp_clk 0 {vdd}
+XCMP   cmp_p cmp_n cmp_clk cmp_out vdd 0 cmp
+VHOLDP vdd xcmp.out_p 0
+VHOLDN vdd xcmp.out_n 0
+HHOLDP hold_p 0 VHOLDP 10k
+HHOLDN hold_n 0 VHOLDN 10k
+
 * ------------------------------------------------------------ operating point
 * Noiseless tail current into each source, out of the joined top. 10 GOhm
 * ties each gate to its drain for DC only (100 x gmin; pole near 20 Hz);
@@ -72,20 +95,37 @@ print vsg_a vsd_a v(vtop)
 ac lin 1 100k 100k
 let top_gain = abs(v(vtop))
 let lsb_top  = lsb_volts*top_gain
+let unit_farads = abs(i(vunit))/(2*pi*100k)
+let kt          = 1.380649e-23*op1.v(kelvin)
 
 * ---------------------------------------------------------- noise
 alter @vcola[acmag] = 1
 noise v(vtop) vcola dec 20 10k 10meg
 setplot noise2
-let input_lsb_rms  = sqrt(2)*onoise_total/ac1.lsb_top
-let input_uv_rms   = 1e6*sqrt(2)*onoise_total
+let transfer_lsb_rms = sqrt(2)*onoise_total/ac1.lsb_top
+let input_uv_rms     = 1e6*sqrt(2)*onoise_total
 noise v(vtop) vcola dec 20 10k 10g
 setplot noise4
 let top_wideband_lsb_rms = sqrt(2)*onoise_total/ac1.lsb_top
-let top_gain_ratio = ac1.top_gain
-let input_uv_rms   = noise2.input_uv_rms
-let input_lsb_rms  = noise2.input_lsb_rms
-print top_gain_ratio input_uv_rms input_lsb_rms top_wideband_lsb_rms
+alter @vcola[acmag] = 0
+alter @vcmpp[acmag] = 1
+noise v(hold_p, hold_n) vcmpp dec 20 10k 1g
+setplot noise6
+let comparator_lsb_rms = inoise_total/ac1.lsb_top
+
+* ---------------------------------------------------------- sampled terms
+let top_reset_lsb_rms  = sqrt(ac1.kt/(32*ac1.unit_farads))/ac1.lsb_top
+let precharge_lsb_rms  = sqrt(ac1.kt/(32*ac1.unit_farads))/ac1.lsb_top
+let auto_zero_lsb_rms  = sqrt(ac1.kt/(20*ac1.unit_farads))/ac1.lsb_top
+let transfer_lsb_rms   = noise2.transfer_lsb_rms
+let input_lsb_rms      = sqrt(transfer_lsb_rms^2 + top_reset_lsb_rms^2 + precharge_lsb_rms^2
++                        + auto_zero_lsb_rms^2 + comparator_lsb_rms^2)
+let top_gain_ratio     = ac1.top_gain
+let unit_ff            = 1e15*ac1.unit_farads
+let input_uv_rms       = noise2.input_uv_rms
+let top_wideband_lsb_rms = noise4.top_wideband_lsb_rms
+print top_gain_ratio unit_ff input_uv_rms transfer_lsb_rms top_reset_lsb_rms precharge_lsb_rms
+print auto_zero_lsb_rms comparator_lsb_rms top_wideband_lsb_rms input_lsb_rms
 rusage time
 .endc
 .end
