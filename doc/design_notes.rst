@@ -183,6 +183,46 @@ another run is named.
    0.41 V, so a 0.40 V strip coded about 250 instead of 255.
    Fix: the over-range strip is 0.46 V.
 
+3.7 Light keyed by the supply
+   Cause: the photodiode's light was chosen by the supply, so a crossed
+   corner such as ff at 1.62 V took the slow corner's light, and its
+   0.34 V fit strip would have coded near 255.
+   Fix: the light is keyed by the process, read from the kit's threshold
+   shift of the follower's device; tt, ss_cold and ff_hot keep their
+   scales.
+
+3.8 Simulator options gave no free speed
+   Cause: a column strip costs about 0.6 R, and about 70% of its time
+   points sit in the first 5 ns after each clock edge, where the logic's
+   edges and the switch drivers set the step, not the error tolerances.
+   Options that cut points moved figures (table below).
+   Fix: the defaults stay; the CPU was cut by fewer strips and fewer
+   devices.
+
+   The table below gives the column bench at tt on the schematic (four
+   strips, `signoff sim` of a copy of the deck with one change each) in
+   accepted time points and its figures. Seconds are not compared, since
+   the runs shared the machine with others.
+
+   ========================= ======== ================ ============ =========
+   Change                    Points   Main codes L/R   Error (LSB)  Energy
+   ========================= ======== ================ ============ =========
+   none                      18,203   67 / 188         0.814        17.19 pJ
+   maximum step 20 ns        15,306   67 / 188         0.887        16.98 pJ
+   reltol 2e-3               15,633   67 / 189         0.217        16.24 pJ
+   method gear               22,284   67 / 188         0.378        16.79 pJ
+   trtol 10                  18,203   67 / 188         0.814        17.19 pJ
+   logic edges 1 ns          18,371   67 / 189         0.217        16.96 pJ
+   ========================= ======== ================ ============ =========
+
+3.9 Comparator noise read at a latched point
+   Cause: the first .noise estimate of the comparator took its operating
+   point with the clock high and both inputs equal; the latch settled to
+   one side there, so the input's gain was small and the input-referred
+   noise read 4.2 LSB.
+   Fix: the integration phase, with the latch outputs held at VDD as just
+   after reset; 0.24 LSB at tt (noise bench, schematic).
+
 4. Limits missed on the way
 ===========================
 
