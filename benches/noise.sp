@@ -44,7 +44,7 @@ VCOLA  cola  0 {vcolumn} ac 0
 VCOLB  colb  0 {vcolumn}
 CTOP   vtop  0 15f
 
-XDUT cola colb clamp az selr0 selr1 trst avg bits bits bits bits bits vtop vrefh vrefl vdd 0 core
+XDUT cola colb clamp az selr0 selr1 trst avg 0 0 0 0 bits bits bits bits bits vtop vrefh vrefl vdd 0 core
 
 * ------------------------------------------------------------ operating point
 * Noiseless tail current into each source, out of the joined top. 10 GOhm

@@ -8,11 +8,13 @@
 * release is about C*n*Vt/t (C = C_H + C_AZ, t = 450 ns), about 0.1 uA at
 * every corner whatever the threshold. The gate then holds on C_H.
 *
-* C_H is 20 units, not 2: the gate-to-well capacitance (about 20 fF, well
-* = source) makes the gate follow the source by Cgg/(C_H+Cgg), which widens
-* the subthreshold tail and bends the transfer; 2 units lost 0.1 of gain.
+* C_H holds 20 units' worth, not 2: the gate-to-well capacitance (about
+* 20 fF, well = source) makes the gate follow the source by
+* Cgg/(C_H+Cgg), which widens the subthreshold tail and bends the
+* transfer; 2 units lost 0.1 of gain.
 * The n-well junction is drawn as XDWELL; it costs no gain, since the
-* source returns to its auto-zero level.
+* source returns to its auto-zero level. C_H and C_AZ match nothing, so
+* each is one large MIM device (C_S and the kick stay unit instances).
 *
 * Kick: the subthreshold tail forgets the source's starting level only a
 * few n*Vt above the auto-zero level, so small signals bend the transfer
@@ -106,47 +108,13 @@ XMORST   OUT  ORST  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 
 * ------------------------------------------------------------ gate hold
 XMDIODE  GATE AZD   OUT   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: leakage off the gate at ff_hot
-XCH00    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH01    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH02    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH03    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH04    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH05    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH06    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH07    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH08    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH09    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH10    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH11    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH12    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH13    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH14    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH15    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH16    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH17    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH18    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCH19    GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCH      GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=18.53 l=18.53 $ C_H, 20 units in one: about 700 fF at tt
 
 * ------------------------------------------------------------ auto-zero current
 * C_AZ joins the drain for AZ and not CLAMP (clocks b+1 to b+5).
 XMAZ     OUT  AZD   AZN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drain load
 XMAZCL   AZN  CLB   CAZ   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: in series with XMAZ
 XMAZRST  CAZ  CLD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: C_AZ to VSS in 20 ns
-XCAZ00    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ01    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ02    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ03    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ04    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ05    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ06    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ07    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ08    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ09    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ10    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ11    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ12    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ13    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ14    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAZ15    CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAZ     CAZ  VSS  sky130_fd_pr__cap_mim_m3_1 w=16.56 l=16.56 $ C_AZ, 16 units in one: about 560 fF at tt
 
 .ends cta

@@ -11,19 +11,22 @@
 * ------------------------------------------------------------ logic
 * The code leaves through the logic's log line only: the simulator's link to
 * Icarus carries at most 32 bits a port, so the output vector holds the
-* 27 controls and valid.
+* 31 controls and valid.
 Ainput  [CLK RESET_N START CMP_OUT] [clock_d reset_n_d start_d cmp_d] logic_input
 Aseq    [clock_d reset_n_d start_d cmp_d]
 +       [clamp_d auto_zero_d select_row0_d select_row1_d top_reset_d average_d
++        offset4_row1_d offset4_row0_d offset3_row1_d offset3_row0_d
 +        bl4_d bl3_d bl2_d bl1_d bl0_d br4_d br3_d br2_d br1_d br0_d
 +        pixel_reset1_d pixel_reset0_d row_select1_d row_select0_d
 +        mux_left_d mux_right_d vth_precharge_d vth_step_d ramp_enable_d ramp_reset_d cmp_clock_d
 +        valid_d] seq_logic
 Aoutput [clamp_d auto_zero_d select_row0_d select_row1_d top_reset_d average_d
++        offset4_row1_d offset4_row0_d offset3_row1_d offset3_row0_d
 +        bl4_d bl3_d bl2_d bl1_d bl0_d br4_d br3_d br2_d br1_d br0_d
 +        pixel_reset1_d pixel_reset0_d row_select1_d row_select0_d
 +        mux_left_d mux_right_d vth_precharge_d vth_step_d ramp_enable_d ramp_reset_d cmp_clock_d]
 +       [clamp auto_zero select_row0 select_row1 top_reset average
++        offset4_row1 offset4_row0 offset3_row1 offset3_row0
 +        bl4 bl3 bl2 bl1 bl0 br4 br3 br2 br1 br0
 +        pixel_reset1 pixel_reset0 row_select1 row_select0
 +        mux_left mux_right vth_precharge vth_step RAMP_ON ramp_reset cmp_clock] logic_output
@@ -54,8 +57,10 @@ CWR RAMP   VSS 10f
 
 * ------------------------------------------------------------ quadrant cores
 XCORE_L COL0 COL1 clamp auto_zero select_row0 select_row1 top_reset average
++       offset4_row0 offset4_row1 offset3_row0 offset3_row1
 +       bl4 bl3 bl2 bl1 bl0 VTOP_L VREFH VREFL VDD VSS core
 XCORE_R COL2 COL3 clamp auto_zero select_row0 select_row1 top_reset average
++       offset4_row0 offset4_row1 offset3_row0 offset3_row1
 +       br4 br3 br2 br1 br0 VTOP_R VREFH VREFL VDD VSS core
 
 * ------------------------------------------------------------ conversion

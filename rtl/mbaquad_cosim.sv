@@ -6,28 +6,31 @@
 // and the node position on that line for each signal.
 //
 //   inputs  bit  node  signal          outputs bit  node  signal
-//            3    0    clk                     27    0    clamp
-//            2    1    rst_n                   26    1    auto_zero
-//            1    2    start                   25    2    select_row0
-//            0    3    cmp                     24    3    select_row1
-//                                              23    4    top_reset
-//                                              22    5    average
-//                                           21:17  6-10   bits_left[4:0]
-//                                           16:12 11-15   bits_right[4:0]
-//                                           11:10 16-17   pixel_reset[1:0]
-//                                             9:8 18-19   row_select[1:0]
-//                                               7   20    mux_left
-//                                               6   21    mux_right
-//                                               5   22    vth_precharge
-//                                               4   23    vth_step
-//                                               3   24    ramp_enable
-//                                               2   25    ramp_reset
-//                                               1   26    cmp_clock
-//                                               0   27    valid
+//            3    0    clk                     31    0    clamp
+//            2    1    rst_n                   30    1    auto_zero
+//            1    2    start                   29    2    select_row0
+//            0    3    cmp                     28    3    select_row1
+//                                              27    4    top_reset
+//                                              26    5    average
+//                                           25:24  6-7    offset4_row[1:0]
+//                                           23:22  8-9    offset3_row[1:0]
+//                                           21:17 10-14   bits_left[4:0]
+//                                           16:12 15-19   bits_right[4:0]
+//                                           11:10 20-21   pixel_reset[1:0]
+//                                             9:8 22-23   row_select[1:0]
+//                                               7   24    mux_left
+//                                               6   25    mux_right
+//                                               5   26    vth_precharge
+//                                               4   27    vth_step
+//                                               3   28    ramp_enable
+//                                               2   29    ramp_reset
+//                                               1   30    cmp_clock
+//                                               0   31    valid
 //
-// The Icarus shim of ngspice 45 carries at most 32 bits a port: a wider port
-// hangs the run at the first change above bit 31. The code therefore leaves
-// only through the log line below, and valid marks it on the SPICE side.
+// The Icarus shim of ngspice 45 carries at most 32 bits a port, and this one
+// is full: a wider port hangs the run at the first change above bit 31. The
+// code therefore leaves only through the log line below, and valid marks it
+// on the SPICE side.
 //
 // Each code is printed once, in the clock it is valid, as
 //   quadrant_code strip=S side=left|right code=C time_ns=T
@@ -37,7 +40,7 @@
 
 module mbaquad_cosim (
     input  wire [3:0]  inputs,
-    output wire [27:0] outputs
+    output wire [31:0] outputs
 );
 
     // ------------------------------------------------------------ inputs
@@ -69,6 +72,7 @@ module mbaquad_cosim (
 
     // ------------------------------------------------------------ sequencer
     logic       clamp, auto_zero, select_row0, select_row1, top_reset, average;
+    logic [1:0] offset4_row, offset3_row;
     logic [4:0] bits_left, bits_right;
     logic [1:0] pixel_reset, row_select;
     logic       mux_left, mux_right, vth_precharge, vth_step;
@@ -87,6 +91,8 @@ module mbaquad_cosim (
         .select_row1   (select_row1),
         .top_reset     (top_reset),
         .average       (average),
+        .offset4_row   (offset4_row),
+        .offset3_row   (offset3_row),
         .bits_left     (bits_left),
         .bits_right    (bits_right),
         .pixel_reset   (pixel_reset),
@@ -105,7 +111,7 @@ module mbaquad_cosim (
 
     // ------------------------------------------------------------ outputs
     assign outputs = {clamp, auto_zero, select_row0, select_row1, top_reset, average,
-                      bits_left, bits_right, pixel_reset, row_select,
+                      offset4_row, offset3_row, bits_left, bits_right, pixel_reset, row_select,
                       mux_left, mux_right, vth_precharge, vth_step,
                       ramp_enable, ramp_reset, cmp_clock, valid};
 

@@ -20,6 +20,8 @@ module mbaquad_sequencer (
     output logic       select_row1,
     output logic       top_reset,
     output logic       average,
+    output logic [1:0] offset4_row,
+    output logic [1:0] offset3_row,
     output logic [4:0] bits_left,
     output logic [4:0] bits_right,
     output logic [1:0] pixel_reset,
@@ -48,6 +50,8 @@ module mbaquad_sequencer (
     // row clock j = strip clock - 12 r
     localparam int ROW_RELEASE   = 5;    // auto-zero opens at its fall
     localparam int ROW_TRANSFER  = 6;    // select closes, pixel reset
+    localparam int ROW_OFFSET3   = 7;    // B3 offset steps at its rise, with the kick
+    localparam int ROW_OFFSET4   = 8;    // B4 offset steps at its rise
     localparam int ROW_HOLD      = 11;   // select opens at its fall
 
     // conversion clock c
@@ -114,11 +118,13 @@ module mbaquad_sequencer (
 
     logic       clamp_next, zero_next, top_reset_next, average_next;
     logic [1:0] select_next, pixel_reset_next, row_select_next;
+    logic [1:0] offset4_next, offset3_next;
     logic       mux_left_next, mux_right_next, precharge_next, step_next;
     logic       ramp_next, strobe_next;
 
     always_comb begin
-        // idle: columns clamped, photodiodes in reset, VTH at VSS
+        // idle: columns clamped, photodiodes in reset, VTH at VSS, row
+        // offset lines held at VREFH
         clamp_next       = 1'b1;
         zero_next        = 1'b0;
         top_reset_next   = 1'b0;
@@ -126,6 +132,8 @@ module mbaquad_sequencer (
         select_next      = 2'b00;
         pixel_reset_next = 2'b11;
         row_select_next  = 2'b00;
+        offset4_next     = 2'b11;
+        offset3_next     = 2'b11;
         mux_left_next    = 1'b0;
         mux_right_next   = 1'b0;
         precharge_next   = 1'b1;
@@ -143,6 +151,9 @@ module mbaquad_sequencer (
                 pixel_reset_next[r] = next_in_row && next_row == r && next_row_clock == ROW_TRANSFER;
                 row_select_next[r]  = next_in_row && next_row == r && next_row_clock != 0 &&
                                       next_row_clock != ROW_TRANSFER;
+                // high from clock 0 until the row's offset step, then low to the end
+                offset3_next[r]     = clock_next < ROW_CLOCKS * r + ROW_OFFSET3;
+                offset4_next[r]     = clock_next < ROW_CLOCKS * r + ROW_OFFSET4;
             end
 
             // average, threshold and mux; VTH stays at VSS between conversions
@@ -169,6 +180,8 @@ module mbaquad_sequencer (
             select_first  <= 2'b00;
             pixel_reset   <= 2'b11;
             row_select    <= 2'b00;
+            offset4_row   <= 2'b11;
+            offset3_row   <= 2'b11;
             mux_left      <= 1'b0;
             mux_right     <= 1'b0;
             vth_precharge <= 1'b1;
@@ -183,6 +196,8 @@ module mbaquad_sequencer (
             select_first  <= select_next;
             pixel_reset   <= pixel_reset_next;
             row_select    <= row_select_next;
+            offset4_row   <= offset4_next;
+            offset3_row   <= offset3_next;
             mux_left      <= mux_left_next;
             mux_right     <= mux_right_next;
             vth_precharge <= precharge_next;
@@ -298,6 +313,25 @@ module mbaquad_sequencer (
                 $error("auto_zero and a group select high together at %0t", $time);
             end
 
+    // a row's offset lines fall only with its group select closed and the
+    // clamp open, B3's line no later than B4's; checked just after the edge
+    logic [1:0] offset4_last = 2'b11, offset3_last = 2'b11;
+
+    always @(offset4_row or offset3_row) begin : offset_check
+        logic [1:0] fell;
+        fell         = (offset4_last & ~offset4_row) | (offset3_last & ~offset3_row);
+        offset4_last = offset4_row;
+        offset3_last = offset3_row;
+        #0.001;
+        for (int r = 0; r < 2; r++)
+            if (rst_n === 1'b1 && fell[r])
+                assert ((r == 0 ? select_row0 : select_row1) && !clamp && !offset3_row[r])
+                else begin
+                    assertion_failures++;
+                    $error("row %0d offset line fell outside its transfer at %0t", r, $time);
+                end
+    end
+
     // one top reset a strip, ahead of any transfer; sampled mid-clock
     int   top_resets   = 0;
     logic transfer_seen = 1'b0;
@@ -309,6 +343,11 @@ module mbaquad_sequencer (
                 transfer_seen = 1'b0;
             end
             if (top_reset === 1'b1) begin
+                assert ({offset4_row, offset3_row} == 4'b1111)
+                else begin
+                    assertion_failures++;
+                    $error("offset lines not all high at the top reset at %0t", $time);
+                end
                 assert (running && top_resets == 0 && !transfer_seen)
                 else begin
                     assertion_failures++;

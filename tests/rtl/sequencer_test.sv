@@ -16,9 +16,9 @@ module sequencer_test;
     localparam int  MAX_MESSAGES = 40;
 
     // control vector, in the order of the co-simulation table
-    localparam int CONTROLS = 27;
-    localparam int CLAMP = 26, AUTO_ZERO = 25, SELECT0 = 24, SELECT1 = 23, TOP_RESET = 22,
-                   AVERAGE = 21, BITS_LEFT = 16, BITS_RIGHT = 11, PIXEL_RESET = 9,
+    localparam int CONTROLS = 31;
+    localparam int CLAMP = 30, AUTO_ZERO = 29, SELECT0 = 28, SELECT1 = 27, TOP_RESET = 26,
+                   AVERAGE = 25, OFFSET4 = 23, OFFSET3 = 21, BITS_LEFT = 16, BITS_RIGHT = 11, PIXEL_RESET = 9,
                    ROW_SELECT = 7, MUX_LEFT = 6, MUX_RIGHT = 5, PRECHARGE = 4, STEP = 3,
                    RAMP_ENABLE = 2, RAMP_RESET = 1, CMP_CLOCK = 0;
 
@@ -26,6 +26,7 @@ module sequencer_test;
     // rst_n starts unknown, so its first fall is a real event
     logic       clk = 1'b0, rst_n, start = 1'b0, cmp = 1'b0;
     wire        clamp, auto_zero, select_row0, select_row1, top_reset, average;
+    wire  [1:0] offset4_row, offset3_row;
     wire  [4:0] bits_left, bits_right;
     wire  [1:0] pixel_reset, row_select;
     wire        mux_left, mux_right, vth_precharge, vth_step;
@@ -37,6 +38,7 @@ module sequencer_test;
         .clk (clk), .rst_n (rst_n), .start (start), .cmp (cmp),
         .clamp (clamp), .auto_zero (auto_zero), .select_row0 (select_row0),
         .select_row1 (select_row1), .top_reset (top_reset), .average (average),
+        .offset4_row (offset4_row), .offset3_row (offset3_row),
         .bits_left (bits_left), .bits_right (bits_right), .pixel_reset (pixel_reset),
         .row_select (row_select), .mux_left (mux_left), .mux_right (mux_right),
         .vth_precharge (vth_precharge), .vth_step (vth_step), .ramp_enable (ramp_enable),
@@ -45,7 +47,7 @@ module sequencer_test;
     );
 
     wire [CONTROLS-1:0] controls = {clamp, auto_zero, select_row0, select_row1, top_reset,
-                                    average, bits_left, bits_right, pixel_reset, row_select,
+                                    average, offset4_row, offset3_row, bits_left, bits_right, pixel_reset, row_select,
                                     mux_left, mux_right, vth_precharge, vth_step,
                                     ramp_enable, ramp_reset, cmp_clock};
     wire [CONTROLS+9:0] all_outputs = {controls, code, valid, quadrant};
@@ -147,6 +149,8 @@ module sequencer_test;
         if (k < 0) begin
             want[CLAMP]                     = 1'b1;
             want[PIXEL_RESET +: 2]          = 2'b11;
+            want[OFFSET4 +: 2]              = 2'b11;
+            want[OFFSET3 +: 2]              = 2'b11;
             want[PRECHARGE]                 = 1'b1;
             want[RAMP_RESET]                = 1'b1;
             return want;
@@ -163,6 +167,13 @@ module sequencer_test;
             want[PIXEL_RESET + row]       = row_clock == 6;
             want[ROW_SELECT + row]        = row_clock != 0 && row_clock != 6;
             want[TOP_RESET]               = k == 0;
+        end
+
+        // row offset lines: high from clock 0, B3's falls with the kick (row
+        // clock 7), B4's one clock later, both low to the end of the strip
+        for (int r = 0; r < 2; r++) begin
+            want[OFFSET3 + r] = k < 12 * r + 7;
+            want[OFFSET4 + r] = k < 12 * r + 8;
         end
 
         // average, threshold, mux
@@ -198,6 +209,10 @@ module sequencer_test;
             SELECT1:         return "select_row1";
             TOP_RESET:       return "top_reset";
             AVERAGE:         return "average";
+            OFFSET4:         return "offset4_row[0]";
+            OFFSET4 + 1:     return "offset4_row[1]";
+            OFFSET3:         return "offset3_row[0]";
+            OFFSET3 + 1:     return "offset3_row[1]";
             PIXEL_RESET:     return "pixel_reset[0]";
             PIXEL_RESET + 1: return "pixel_reset[1]";
             ROW_SELECT:      return "row_select[0]";
@@ -274,8 +289,28 @@ module sequencer_test;
 
     // ------------------------------------------------------------ bench monitors
     // Independent of the DUT's assertions: one top reset a strip before any
-    // transfer, and never an auto-zero with a group select.
-    integer overlap_events = 0, top_reset_errors = 0;
+    // transfer, never an auto-zero with a group select, and a row's offset
+    // lines high at the top reset and falling only inside its transfer (select
+    // closed, clamp open, B3's line no later than B4's).
+    integer overlap_events = 0, top_reset_errors = 0, offset_errors = 0;
+    logic [1:0] offset4_seen = 2'b11, offset3_seen = 2'b11;
+
+    always @(offset4_row or offset3_row) begin : offset_monitor
+        logic [1:0] fell;
+        fell         = (offset4_seen & ~offset4_row) | (offset3_seen & ~offset3_row);
+        offset4_seen = offset4_row;
+        offset3_seen = offset3_row;
+        #0.01;
+        for (int r = 0; r < 2; r++)
+            if (rst_n && fell[r] &&
+                !((r == 0 ? select_row0 : select_row1) === 1'b1 && clamp === 1'b0 &&
+                  offset3_row[r] === 1'b0))
+                offset_errors++;
+    end
+
+    always @(negedge clk)
+        if (rst_n && top_reset === 1'b1 && {offset4_row, offset3_row} !== 4'b1111)
+            offset_errors++;
     integer strip_top_resets = 0;
     bit     strip_transfer = 1'b0;
 
@@ -444,6 +479,7 @@ module sequencer_test;
 
         record(overlap_events == 0, "bench monitor: auto_zero never with a group select");
         record(top_reset_errors == 0, "bench monitor: one top reset a strip before any transfer");
+        record(offset_errors == 0, "bench monitor: offset lines fall only inside their row's transfer");
         record(dut.assertion_failures == 0, "no sequencer assertion fired in normal operation");
         record(edge_clean, "outputs move only at clock edges and reset");
         record(codes_seen == 2 * 22, $sformatf("codes presented: %0d of %0d", codes_seen, 2 * 22));
@@ -474,6 +510,21 @@ module sequencer_test;
         #10 release dut.select_row0;
         record(dut.assertion_failures > assertions_before && overlap_events > 0,
                "planted select during auto-zero is caught by assertion and monitor");
+
+        assertions_before = dut.assertion_failures;
+        wait_strip_clock(14);
+        force dut.offset4_row = 2'b01;
+        #10 release dut.offset4_row;
+        record(dut.assertion_failures > assertions_before && offset_errors > 0,
+               "planted early B4 offset step is caught by assertion and monitor");
+
+        assertions_before = dut.assertion_failures;
+        offset_errors     = 0;
+        wait_strip_clock(LAST_CLOCK);
+        @(posedge clk) #5 force dut.offset3_row = 2'b10;
+        @(negedge clk) #5 release dut.offset3_row;
+        record(dut.assertion_failures > assertions_before && offset_errors > 0,
+               "planted low offset line in the top-reset clock is caught by assertion and monitor");
 
         record(unknown_outputs == 0, "no unknown output after reset");
 
