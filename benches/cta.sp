@@ -27,6 +27,8 @@ mbaquad cta bench: core transfer from pixel cells, gain at each group top
 .param tstop  = {tstart + strips*tstrip}
 .param radv   = 1n
 .param window = {5*tclk}
+.param toff3  = 8
+.param toff4  = 11
 .csparam tclk   = {tclk}
 .csparam tstrip = {tstrip}
 .csparam tstart = {tstart}
@@ -57,12 +59,12 @@ VAZ    az    0 pwl(0 0 {tedge} {vdd}
 VAVG   avg   0 pwl(0 0 {24*tclk} 0 {24*tclk+tedge} {vdd} {tstrip-tedge} {vdd} {tstrip} 0) r=0 td={tstart}
 VBITS  bits  0 pwl(0 0 {25*tclk} 0 {25*tclk+tedge} {vdd} {26*tclk} {vdd} {26*tclk+tedge} 0 {tstrip} 0) r=0 td={tstart}
 
-* Row offset lines: high from clock 0; B3's falls with the kick (rising
-* edge of row clock 7), B4's at the rising edge of row clock 8.
-VOFF30 off30 0 pwl(0 0 {tedge} {vdd} {7*tclk}  {vdd} {7*tclk+tedge}  0 {tstrip} 0) r=0 td={tstart}
-VOFF40 off40 0 pwl(0 0 {tedge} {vdd} {8*tclk}  {vdd} {8*tclk+tedge}  0 {tstrip} 0) r=0 td={tstart}
-VOFF31 off31 0 pwl(0 0 {tedge} {vdd} {19*tclk} {vdd} {19*tclk+tedge} 0 {tstrip} 0) r=0 td={tstart}
-VOFF41 off41 0 pwl(0 0 {tedge} {vdd} {20*tclk} {vdd} {20*tclk+tedge} 0 {tstrip} 0) r=0 td={tstart}
+* Row offset lines: high from clock 0; B3's falls at the rise of row clock
+* toff3, B4's at row clock toff4, as the sequencer.
+VOFF30 off30 0 pwl(0 0 {tedge} {vdd} {toff3*tclk}    {vdd} {toff3*tclk+tedge}    0 {tstrip} 0) r=0 td={tstart}
+VOFF40 off40 0 pwl(0 0 {tedge} {vdd} {toff4*tclk}    {vdd} {toff4*tclk+tedge}    0 {tstrip} 0) r=0 td={tstart}
+VOFF31 off31 0 pwl(0 0 {tedge} {vdd} {(toff3+12)*tclk} {vdd} {(toff3+12)*tclk+tedge} 0 {tstrip} 0) r=0 td={tstart}
+VOFF41 off41 0 pwl(0 0 {tedge} {vdd} {(toff4+12)*tclk} {vdd} {(toff4+12)*tclk+tedge} 0 {tstrip} 0) r=0 td={tstart}
 
 * Group selects: closed from the rising edge of clock 6 to the falling edge
 * of clock 11 of each row; from strip 6 on they come radv early.
@@ -202,9 +204,11 @@ repeat $&n
 end
 
 * ---------------------------------------------------------- gate drift
-* Each CTA's gate over each transfer of the 0.40 V strip, from just before
-* the select closes to just before it opens: leakage of the diode switch
-* and coupling from the source, drain and group top; the largest change.
+* Each CTA's gate over each transfer phase of the 0.40 V strip, from the
+* auto-zero release (the gate frozen, the source back at VREFH) to just
+* before the select opens (the source back near its auto-zero level):
+* leakage of the diode switch and coupling from the drain, which moves the
+* source's end level by as much; the largest change.
 let gate_drift = 0
 let t0 = tstart + 5*tstrip
 foreach row 0 12
@@ -263,13 +267,52 @@ let column_mv_5    = 1000*dcol[4]
 let column_mv_6    = 1000*dcol[5]
 
 * ---------------------------------------------------------- dips
-* lowest level of each group top and drain over the whole run
-let dip_t0_mv    = 1000*vecmin(v(xdut.xarray.t0))
-let dip_t1_mv    = 1000*vecmin(v(xdut.xarray.t1))
-let dip_t2_mv    = 1000*vecmin(v(xdut.xarray.t2))
-let dip_t3_mv    = 1000*vecmin(v(xdut.xarray.t3))
-let dip_outa_mv  = 1000*vecmin(v(xdut.outa))
-let dip_outb_mv  = 1000*vecmin(v(xdut.outb))
+* Lowest level of each group top and drain over every transfer, from the
+* select closing to its opening, all strips. dip_floating_mv is the lowest
+* drain level over the whole run: after the select opens the kick falls
+* and pulls the isolated drain down through the PMOS's drain-well junction.
+let dip_t0_mv   = 1000
+let dip_t1_mv   = 1000
+let dip_t2_mv   = 1000
+let dip_t3_mv   = 1000
+let dip_outa_mv = 1000
+let dip_outb_mv = 1000
+let k = 0
+repeat $&n
+  foreach row 0 12
+    let tw1 = tstart + k*tstrip + ($row + 6)*tclk
+    let tw2 = tstart + k*tstrip + ($row + 11.5)*tclk
+    meas tran m0 min v(xdut.xarray.t0) from=$&tw1 to=$&tw2
+    meas tran m1 min v(xdut.xarray.t1) from=$&tw1 to=$&tw2
+    meas tran m2 min v(xdut.xarray.t2) from=$&tw1 to=$&tw2
+    meas tran m3 min v(xdut.xarray.t3) from=$&tw1 to=$&tw2
+    meas tran ma min v(xdut.outa) from=$&tw1 to=$&tw2
+    meas tran mb min v(xdut.outb) from=$&tw1 to=$&tw2
+    if 1000*m0 < dip_t0_mv
+      let dip_t0_mv = 1000*m0
+    end
+    if 1000*m1 < dip_t1_mv
+      let dip_t1_mv = 1000*m1
+    end
+    if 1000*m2 < dip_t2_mv
+      let dip_t2_mv = 1000*m2
+    end
+    if 1000*m3 < dip_t3_mv
+      let dip_t3_mv = 1000*m3
+    end
+    if 1000*ma < dip_outa_mv
+      let dip_outa_mv = 1000*ma
+    end
+    if 1000*mb < dip_outb_mv
+      let dip_outb_mv = 1000*mb
+    end
+  end
+  let k = k + 1
+end
+let dip_floating_mv = 1000*vecmin(v(xdut.outa))
+if 1000*vecmin(v(xdut.outb)) < dip_floating_mv
+  let dip_floating_mv = 1000*vecmin(v(xdut.outb))
+end
 let dip_top_mv   = dip_t0_mv
 if dip_t1_mv < dip_top_mv
   let dip_top_mv = dip_t1_mv
@@ -300,6 +343,7 @@ print adv_a_row0 adv_b_row0 adv_a_row1 adv_b_row1
 print gain_mean gain_advanced advanced_shift_pct
 print pedestal_steps sar_step_mv gate_drift_mv
 print dip_top_mv dip_drain_mv dip_t0_mv dip_t1_mv dip_t2_mv dip_t3_mv dip_outa_mv dip_outb_mv
+print dip_floating_mv
 print bend_steps bend_2 bend_4 bend_6
 print transfer_mv_1 transfer_mv_2 transfer_mv_3 transfer_mv_4 transfer_mv_5 transfer_mv_6
 print column_mv_1 column_mv_2 column_mv_3 column_mv_4 column_mv_5 column_mv_6

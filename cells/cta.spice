@@ -24,7 +24,8 @@
 * (the group select high and CLAMP low), lifting the source by about
 * 0.2 V, so every transfer starts past the bend. The kick charge, 4 units
 * x 1.2 V, is removed exactly by 6 units x 0.8 V in each group (quadrant
-* array, row offset), stepped with the kick, so the drain keeps its room.
+* array, row offset), stepped once the charge is in, so the drain keeps
+* its room.
 * 4 units, not 2: 2 units (0.12 V) left 0.1 SAR step at the 0.02 V strip.
 * The kick line falls two gates after the group select opens.
 *

@@ -8,12 +8,18 @@
 *
 * Row offset: the CTA's kick brings 4 units x 1.2 V of charge into each
 * group. B4 and B3 have one bottom line a row (R0: T0 and T1, R1: T2 and
-* T3). An OFFSET line high holds its row's line at VREFH; the sequencer
-* drops OFFSET3 with the kick and OFFSET4 one clock edge later, when most
-* of the kick charge is in. That takes 6 units x 0.8 V out of each group,
-* the kick charge exactly, and keeps the group top, and with it the CTA
-* drain, about as low as without the kick. From averaging on the OFFSET
-* lines are low and the row lines follow their bit.
+* T3). An OFFSET line high holds its row's line at VREFH. That takes
+* 6 units x 0.8 V out of each group once both lines step, the kick charge
+* exactly, so the group top ends about where it would without the kick.
+* In the dark the CTA brings the kick charge in at its subthreshold
+* current, about 0.1 V of top a clock, so a step ahead of that charge
+* takes the top negative, where the off switches conduct (stepped with
+* the kick, B3 gave -0.31 V; B4 one clock later -0.31 V). The sequencer
+* drops OFFSET3 at row clock 8, one clock after the kick, and OFFSET4 at
+* row clock 11, half a clock before the select opens: the top stays above
+* -0.07 V at every corner, and the high drain before the B4 step costs
+* 0.04 SAR step at the 0.40 V input. From averaging on the OFFSET lines
+* are low and the row lines follow their bit.
 *
 * Pedestal: no single unit is held as an offset; the drain reset and the
 * kick leave 0.6 to 2.0 SAR steps. The fixed unit is tied to VREFL.

@@ -50,8 +50,11 @@ module mbaquad_sequencer (
     // row clock j = strip clock - 12 r
     localparam int ROW_RELEASE   = 5;    // auto-zero opens at its fall
     localparam int ROW_TRANSFER  = 6;    // select closes, pixel reset
-    localparam int ROW_OFFSET3   = 7;    // B3 offset steps at its rise, with the kick
-    localparam int ROW_OFFSET4   = 8;    // B4 offset steps at its rise
+    // Row offset steps, each at the rise of its row clock. The kick (row
+    // clock 7) brings its charge in at the CTA's subthreshold current, so
+    // a step any earlier takes the group top below -0.1 V in the dark.
+    localparam int ROW_OFFSET3   = 8;    // B3 offset steps at its rise
+    localparam int ROW_OFFSET4   = 11;   // B4 offset steps at its rise
     localparam int ROW_HOLD      = 11;   // select opens at its fall
 
     // conversion clock c

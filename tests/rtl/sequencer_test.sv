@@ -169,11 +169,11 @@ module sequencer_test;
             want[TOP_RESET]               = k == 0;
         end
 
-        // row offset lines: high from clock 0, B3's falls with the kick (row
-        // clock 7), B4's one clock later, both low to the end of the strip
+        // row offset lines: high from clock 0, B3's falls at row clock 8,
+        // B4's at row clock 11, both low to the end of the strip
         for (int r = 0; r < 2; r++) begin
-            want[OFFSET3 + r] = k < 12 * r + 7;
-            want[OFFSET4 + r] = k < 12 * r + 8;
+            want[OFFSET3 + r] = k < 12 * r + 8;
+            want[OFFSET4 + r] = k < 12 * r + 11;
         end
 
         // average, threshold, mux
