@@ -108,7 +108,7 @@ XCK03    SRC  KICK sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMORST   OUT  ORST  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drain and group, 300 fF, in 10 ns
 
 * ------------------------------------------------------------ gate hold
-XMDIODE  GATE AZD   OUT   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: leakage off the gate at ff_hot
+XMDIODE  GATE AZD   OUT   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 um: at 0.5 um its leakage moved the gate 0.8 mV in a transfer at ff_hot
 XCH      GATE VSS  sky130_fd_pr__cap_mim_m3_1 w=18.53 l=18.53 $ C_H, 20 units in one: about 700 fF at tt
 
 * ------------------------------------------------------------ auto-zero current
