@@ -5,10 +5,11 @@ mbaquad cta bench: core transfer from pixel cells, gain at each group top
 * One core fed by four 3T pixels (two rows, two columns) through their row
 * drivers, eight short strips in one transient: both rows by the strip
 * timing, averaging from clock 24, all bits high in clock 25 (the SAR step
-* on the array itself), three idle clocks in which the next strip's light
-* falls. The pixels of one strip sit at unlike levels (table below); strips
-* 6 and 7 repeat strips 2 and 4 with the group selects advanced by 1 ns
-* against the auto-zero release.
+* on the array itself), three idle clocks; the next strip's light falls in
+* clocks 24 to 28. The pixels of a strip sit at unlike levels (table
+* below), so the two columns of the core differ; strips 6 and 7 repeat
+* strips 2 and 4 with the group selects advanced by 1 ns against the
+* auto-zero release.
 *
 * The gain is read at each group top before averaging, between strips 2
 * and 4, against the column difference measured at the sampling instants:

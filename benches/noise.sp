@@ -31,7 +31,8 @@ VREFHIGH vrefh 0 1.2
 VREFLOW  vrefl 0 0.4 ac 1
 
 * ------------------------------------------------------------ transfer state
-* AZ and CLAMP low, row 0 selected, tops joined, bits low. The pixel holds
+* AZ and CLAMP low, row 0 selected, tops joined, bits and offset lines
+* low. The pixel holds
 * both columns (AC ground).
 VAZ    az    0 0
 VCLAMP clamp 0 0

@@ -52,7 +52,8 @@ RT2   trim2_source trim2 1k
 IBIAS vdd ibias PULSE(0 1u 950n 1n 1n 849n 1400n)
 
 * ------------------------------------------------------------ blocks
-* columns clamped, auto-zero and group selects off, groups joined
+* columns clamped, auto-zero, group selects and offset lines off, groups
+* joined
 XCORE column_a column_b vdd 0 0 0 trst vdd 0 0 0 0 bits bits bits bits b0 vtop vrefh vrefl vdd 0 core
 XMUX  vtop 0 sell 0 cmp_in vdd 0 inmux
 XVTH  ramp vth pre step vrefh vrefl vdd 0 vth
