@@ -35,7 +35,8 @@ VREFHIGH vrefh 0 1.2
 VREFLOW  vrefl 0 0.4 ac 1
 
 * ------------------------------------------------------------ transfer state
-* AZ and CLAMP low, row 0 selected, tops joined, bits low. The pixel holds
+* AZ and CLAMP low, row 0 selected, tops joined, bits and offset lines
+* low. The pixel holds
 * both columns (AC ground).
 VAZ    az    0 0
 VCLAMP clamp 0 0
@@ -48,7 +49,7 @@ VCOLA  cola  0 {vcolumn} ac 0
 VCOLB  colb  0 {vcolumn}
 CTOP   vtop  0 15f
 
-XDUT cola colb clamp az selr0 selr1 trst avg bits bits bits bits bits vtop vrefh vrefl vdd 0 core
+XDUT cola colb clamp az selr0 selr1 trst avg 0 0 0 0 bits bits bits bits bits vtop vrefh vrefl vdd 0 core
 
 * ------------------------------------------------------------ unit and temperature
 VUNIT  unit_top 0 0 ac 1
