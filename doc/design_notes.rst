@@ -84,13 +84,42 @@ another run is named.
    and the off switches conducted; the gain fell to 1.67 at ff_hot.
    Fix: B3 steps at once and B4 about 100 ns later (three long NMOS in
    series discharging 4 units); 40 ns was too short at ff_hot, 150 ns
-   compressed the 0.40 V point at tt.
+   compressed the 0.40 V point at tt. Replaced by the sequencer's offset
+   lines of note 1.16.
 
 1.14 Drain charge after the auto-zero
    Cause: after the release the drain charged to about 1 V, and that
    corner-dependent charge landed on the group.
    Fix: the drain and the selected group top go to VSS while the column
    is clamped in the transfer's first clock.
+
+1.16 Group tops at -0.31 V with the offset stepped at the kick
+   Cause: a delay line of long NMOS timed the B4 step, and its delay moved
+   with the corner. With both steps taken from the sequencer, B3 at the
+   kick and B4 one clock later, the tops and drains still reached -0.31 V
+   at every corner: in the dark the CTA brings the kick charge in at its
+   subthreshold current, about 0.1 V of top a clock. A 4 um B4 driver and
+   a slower B3 pull-down left -0.15 to -0.18 V.
+   Fix: the offset lines come from the sequencer, B3 at row clock 8 and B4
+   at row clock 11, half a clock before the select opens. The tops and
+   drains stay above -0.053 V over a transfer at every corner (cta bench).
+   The high drain before the B4 step compresses the 0.40 V point slightly
+   (bend 0.047 step at tt).
+
+1.17 Gate drift of 1.4 mV at ff_hot
+   Cause: read over a transfer instead of outside one, the gate moved
+   -1.38 mV at ff_hot; about 0.8 mV of it was leakage of the 0.5 um diode
+   switch.
+   Fix: a 2 um diode switch (-0.53 mV; 1 um gave -1.01 mV), at a cost of
+   0.003 of gain.
+
+1.18 Drain dip after the transfer
+   Cause: once the select opens, the kick falls and the isolated drain is
+   pulled to -0.16 to -0.18 V through the drain-to-well junction; the off
+   selects then see about 0.18 V of gate drive through the conversion.
+   Open: the fix needs the kick to fall while the select is still closed,
+   or a drain reset after the transfer, both a change of the drawn core.
+   The quadrant errors include the effect.
 
 1.15 Averaging gates too slow at ss_cold
    Cause: minimum transmission gates near VTOP = 0.8 V at VDD = 1.62 V are
@@ -155,7 +184,8 @@ another run is named.
    Cause: the simulator's link to Icarus carries at most 32 bits a port; a
    36-bit output vector with the code on it hung the run.
    Fix: 28 bits of controls and valid; the code leaves through the logic's
-   log line.
+   log line. The four row offset lines of note 1.16 later filled the port to
+   its 32 bits.
 
 3.2 Path to the compiled logic without its suffix
    Cause: without .vvp the link printed an error and went on with dead
