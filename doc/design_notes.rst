@@ -93,6 +93,13 @@ another run is named.
    Fix: the drain and the selected group top go to VSS while the column
    is clamped in the transfer's first clock.
 
+1.15 Averaging gates too slow at ss_cold
+   Cause: minimum transmission gates near VTOP = 0.8 V at VDD = 1.62 V are
+   about 1 MOhm; the joined top settled with a 200 ns time constant, so the
+   left conversion, 200 ns after the join, read 2 to 4 codes off the right
+   one for a uniform strip (column run at ss_cold).
+   Fix: low-threshold gates, 1 um wide; the threshold's dummy copies follow.
+
 1.16 Group tops at -0.31 V with the offset stepped at the kick
    Cause: a delay line of long NMOS timed the B4 step, and its delay moved
    with the corner. With both steps taken from the sequencer, B3 at the
@@ -120,13 +127,6 @@ another run is named.
    Open: the fix needs the kick to fall while the select is still closed,
    or a drain reset after the transfer, both a change of the drawn core.
    The quadrant errors include the effect.
-
-1.15 Averaging gates too slow at ss_cold
-   Cause: minimum transmission gates near VTOP = 0.8 V at VDD = 1.62 V are
-   about 1 MOhm; the joined top settled with a 200 ns time constant, so the
-   left conversion, 200 ns after the join, read 2 to 4 codes off the right
-   one for a uniform strip (column run at ss_cold).
-   Fix: low-threshold gates, 1 um wide; the threshold's dummy copies follow.
 
 2. Conversion path
 ==================
