@@ -12,14 +12,14 @@ TRIM      = build/trim/trim.csv build/trim/trim.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl synth trim plots column test unit rtl-test signoff pending clean
+.PHONY: all build rtl synth layout trim plots column test unit rtl-test signoff pending clean
 
 # ---------------------------------------------------------------- main job
 # Builds everything, then converts the column at the typical corner.
 
 all: build column
 
-build: rtl synth $(TRIM)
+build: rtl synth layout $(TRIM)
 
 column: rtl
 	$(SIGNOFF) sim $(CONFIG) column --corner tt
@@ -43,6 +43,19 @@ SYNTH   = read_slang rtl/mbaquad_sequencer.sv; synth -top mbaquad_sequencer; che
 build/rtl/sequencer_synth.txt: rtl/mbaquad_sequencer.sv
 	@mkdir -p $(dir $@)
 	yosys -q -p '$(SYNTH)'
+
+# ---------------------------------------------------------------- layout
+# The drawn core, from the kit's device generators, into build/layout.
+
+MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    = build/layout/core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl
+	@mkdir -p $(dir $@)
+	$(MAGIC) layout/core.tcl > build/layout/core.log 2>&1 || (tail -20 build/layout/core.log; false)
+	@tail -1 build/layout/core.log
 
 # ---------------------------------------------------------------- trim
 # build/trim is regenerated from the trim bench at each corner; make trim

@@ -1,0 +1,564 @@
+# =============================================================================
+# core.tcl -- drawn mbaquad core: two CTAs and one quadrant array
+# =============================================================================
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+#       layout/core.tcl   (OUT = output folder, default build/layout)
+#
+# The core is a stack of rows, each with a wiring channel below it:
+#   unit array   11 rows of 4x4 um MIM units, dummy ring, met3 channels
+#   pair rows    four rows of MOS, PMOS facing down onto a met1 channel,
+#                NMOS facing up onto the same channel
+#   cap row      gate hold and auto-zero capacitors, met3 channel
+# Each net has one track in each channel it touches; a net in more than one
+# channel, or a port, gets a met2 riser left or right of the stack. Every
+# terminal is strapped straight onto its track. Coordinates are in um.
+
+# ---------------------------------------------------------------- sizes
+# Every W/L of the core. MOS: model w l nf; MIM: w l. The AMP finger width
+# is per finger (16 um in two fingers); big MIMs are one device each.
+array set size {
+    min     {0.42 0.15 1}
+    hold    {1.0  0.15 1}
+    diode   {0.42 0.5  1}
+    amp     {8    0.5  2}
+    bot4p   {0.5  0.15 1}
+    avgn    {1.0  0.15 1}
+    avgp    {1.0  0.35 1}
+    unit    {4 4}
+    ch      {16 20}
+    caz     {16 16}
+}
+set N  sky130_fd_pr__nfet_01v8
+set P  sky130_fd_pr__pfet_01v8
+set NL sky130_fd_pr__nfet_01v8_lvt
+set PL sky130_fd_pr__pfet_01v8_lvt
+
+# ---------------------------------------------------------------- devices
+# name model size gate source drain row slot. Row k is pair row k; PMOS sit
+# in its upper half, NMOS in its lower half, at 3.6 um a slot. One CTA is
+# written once; CTA B is CTA A mirrored (PMOS slot 22 - s, NMOS 21 - s, row
+# 2 -> 3).
+set cta {
+    MAZ1P   P  min  AZ      VDD     AZB_    2  0
+    MAZ1N   N  min  AZ      VSS     AZB_    2  0
+    MAZ2P   P  min  AZB_    VDD     AZD_    2  1
+    MAZ2N   N  min  AZB_    VSS     AZD_    2  1
+    MAZ3P   P  min  AZD_    VDD     AZR_    2  2
+    MAZ3N   N  min  AZD_    VSS     AZR_    2  2
+    MCL1P   P  min  CLAMP   VDD     CLB_    2  3
+    MCL1N   N  min  CLAMP   VSS     CLB_    2  3
+    MCL2P   P  min  CLB_    VDD     CLD_    2  4
+    MCL2N   N  min  CLB_    VSS     CLD_    2  4
+    MCL3P   P  min  CLD_    VDD     CLE_    2  5
+    MCL3N   N  min  CLD_    VSS     CLE_    2  5
+    MORSPA  P  min  CLE_    VDD     ORSM_   2  6
+    MORSPB  P  min  AZD_    ORSM_   ORST_   2  7
+    MORSNA  N  min  CLE_    VSS     ORST_   2  6
+    MORSNB  N  min  AZD_    VSS     ORST_   2  7
+    MSELPA  P  min  SELR0   VDD     SELM_   2  8
+    MSELPB  P  min  SELR1   SELM_   SELN_   2  9
+    MSELNA  N  min  SELR0   VSS     SELN_   2  8
+    MSELNB  N  min  SELR1   VSS     SELN_   2  9
+    MKCKPA  P  min  CLD_    VDD     KCKM_   2  10
+    MKCKPB  P  min  SELN_   KCKM_   KCK_    2  11
+    MKCKNA  N  min  CLD_    VSS     KCK_    2  10
+    MKCKNB  N  min  SELN_   VSS     KCK_    2  11
+    MKCKBP  P  min  KCK_    VDD     KCKB_   2  12
+    MKCKBN  N  min  KCK_    VSS     KCKB_   2  12
+    MCLAMP  N  min  CLD_    VSS     COL_    2  13
+    MKICKN  N  min  KCKB_   VSS     KICK_   2  14
+    MKICKP  P  min  KCKB_   VREFH   KICK_   1  3
+    MAZRST  N  min  CLD_    VSS     CAZ_    2  15
+    MAMP    P  amp  GATE_   SRC_    OUT_    1  0.5
+    MHOLD   P  hold AZR_    VREFH   SRC_    1  2
+    MDIODE  N  diode AZD_   OUT_    GATE_   1  1
+    MORST   N  min  ORST_   VSS     OUT_    1  2
+    MAZ     N  min  AZD_    AZN_    OUT_    1  3
+    MAZCL   N  min  CLB_    CAZ_    AZN_    1  4
+}
+set qarray {
+    MSELT0P P  min  S0B     OUTA    T0      1  5
+    MSELT0N N  min  S0D     OUTA    T0      1  5
+    MSELT2P P  min  S1B     OUTA    T2      1  6
+    MSELT2N N  min  S1D     OUTA    T2      1  6
+    MRSTT0  N  min  TRD     VSS     T0      1  7
+    MRSTT2  N  min  TRD     VSS     T2      1  8
+    MAVGT0P PL avgp AVB     T0      VTOP    1  9
+    MAVGT0N NL avgn AVD     T0      VTOP    1  9
+    MAVGT2P PL avgp AVB     T2      VTOP    1  10
+    MAVGT2N NL avgn AVD     T2      VTOP    1  10
+    MRSTVT  N  min  TRD     VSS     VTOP    3  4
+    MAVGT3P PL avgp AVB     T3      VTOP    1  12
+    MAVGT3N NL avgn AVD     T3      VTOP    1  11
+    MAVGT1P PL avgp AVB     T1      VTOP    1  13
+    MAVGT1N NL avgn AVD     T1      VTOP    1  12
+    MRSTT3  N  min  TRD     VSS     T3      1  13
+    MRSTT1  N  min  TRD     VSS     T1      1  14
+    MSELT3P P  min  S1B     OUTB    T3      1  16
+    MSELT3N N  min  S1D     OUTB    T3      1  15
+    MSELT1P P  min  S0B     OUTB    T1      1  17
+    MSELT1N N  min  S0D     OUTB    T1      1  16
+    MS0BP   P  min  SELR0   VDD     S0B     2  16
+    MS0BN   N  min  SELR0   VSS     S0B     2  16
+    MS0DP   P  min  S0B     VDD     S0D     2  17
+    MS0DN   N  min  S0B     VSS     S0D     2  17
+    MTRBP   P  min  TRST    VDD     TRB     2  18
+    MTRBN   N  min  TRST    VSS     TRB     2  18
+    MTRDP   P  min  TRB     VDD     TRD     2  19
+    MTRDN   N  min  TRB     VSS     TRD     2  19
+    MS1BP   P  min  SELR1   VDD     S1B     3  3
+    MS1BN   N  min  SELR1   VSS     S1B     3  3
+    MS1DP   P  min  S1B     VDD     S1D     3  2
+    MS1DN   N  min  S1B     VSS     S1D     3  2
+    MAVBP   P  min  AVG     VDD     AVB     3  1
+    MAVBN   N  min  AVG     VSS     AVB     3  1
+    MAVDP   P  min  AVB     VDD     AVD     3  0
+    MAVDN   N  min  AVB     VSS     AVD     3  0
+    MN4R0PA P  min  B4      VDD     M4R0    4  0
+    MN4R0PB P  min  OFFSET4_ROW0 M4R0 N4R0  4  1
+    MN4R0NA N  min  B4      VSS     N4R0    4  0
+    MN4R0NB N  min  OFFSET4_ROW0 VSS N4R0   4  1
+    MBOT4R0P P bot4p N4R0   VREFH   BOT4R0  4  2
+    MBOT4R0N N min  N4R0    VREFL   BOT4R0  4  2
+    MN3R0PA P  min  B3      VDD     M3R0    4  3
+    MN3R0PB P  min  OFFSET3_ROW0 M3R0 N3R0  4  4
+    MN3R0NA N  min  B3      VSS     N3R0    4  3
+    MN3R0NB N  min  OFFSET3_ROW0 VSS N3R0   4  4
+    MBOT3R0P P min  N3R0    VREFH   BOT3R0  4  5
+    MBOT3R0N N min  N3R0    VREFL   BOT3R0  4  5
+    MB2NP   P  min  B2      VDD     B2N     4  6
+    MB2NN   N  min  B2      VSS     B2N     4  6
+    MBOT2P  P  min  B2N     VREFH   BOT2    4  7
+    MBOT2N  N  min  B2N     VREFL   BOT2    4  7
+    MBOTF   N  min  VDD     VREFL   BOTF    4  8
+    MB0NP   P  min  B0      VDD     B0N     4  10
+    MB0NN   N  min  B0      VSS     B0N     4  10
+    MBOT0P  P  min  B0N     VREFH   BOT0    4  11
+    MBOT0N  N  min  B0N     VREFL   BOT0    4  11
+    MB1NP   P  min  B1      VDD     B1N     4  12
+    MB1NN   N  min  B1      VSS     B1N     4  12
+    MBOT1P  P  min  B1N     VREFH   BOT1    4  13
+    MBOT1N  N  min  B1N     VREFL   BOT1    4  13
+    MN3R1PA P  min  B3      VDD     M3R1    4  16
+    MN3R1PB P  min  OFFSET3_ROW1 M3R1 N3R1  4  15
+    MN3R1NA N  min  B3      VSS     N3R1    4  16
+    MN3R1NB N  min  OFFSET3_ROW1 VSS N3R1   4  15
+    MBOT3R1P P min  N3R1    VREFH   BOT3R1  4  14
+    MBOT3R1N N min  N3R1    VREFL   BOT3R1  4  14
+    MN4R1PA P  min  B4      VDD     M4R1    4  19
+    MN4R1PB P  min  OFFSET4_ROW1 M4R1 N4R1  4  18
+    MN4R1NA N  min  B4      VSS     N4R1    4  19
+    MN4R1NB N  min  OFFSET4_ROW1 VSS N4R1   4  18
+    MBOT4R1P P bot4p N4R1   VREFH   BOT4R1  4  17
+    MBOT4R1N N min  N4R1    VREFL   BOT4R1  4  17
+}
+
+# ---------------------------------------------------------------- unit array
+# Columns 0 and 9, rows 0 and 10 are dummies (both plates on VSS). Rows 1-4
+# hold the groups, two columns each (T0 T0 T2 T2 T3 T3 T1 T1); in a group
+# B4 takes the corners and B3 the centre diagonal, so B4 and B3 share the
+# group's centre. Rows 5-9 hold C_S, with the kick units in row 7.
+set group  {{} {T0 a} {T0 b} {T2 a} {T2 b} {T3 b} {T3 a} {T1 b} {T1 a} {}}
+set single {T0 BOT1 T1 BOT0 T2 BOTF T3 BOT1}
+proc unit_nets {r c} {
+    global group single
+    if {$r == 0 || $r == 10 || $c == 0 || $c == 9} { return {VSS VSS} }
+    if {$r >= 5} {
+        set s [expr {$c <= 4 ? "A" : "B"}]
+        return [list SRC$s [expr {$r == 7 ? "KICK$s" : "COL$s"}]]
+    }
+    lassign [lindex $group $c] top side
+    set line [expr {$top in {T0 T1} ? "R0" : "R1"}]
+    set bit [lindex [expr {$side eq "a" ? {B4 B3 B2 B4} : {B4 X B3 B4}}] [expr {$r - 1}]]
+    switch $bit {
+        B4 { return [list $top BOT4$line] }
+        B3 { return [list $top BOT3$line] }
+        B2 { return [list $top BOT2] }
+        X  { return [list $top [dict get $single $top]] }
+    }
+}
+
+# ---------------------------------------------------------------- ports
+set ports {COLA COLB CLAMP AZ SELR0 SELR1 TRST AVG OFFSET4_ROW0 OFFSET4_ROW1
+           OFFSET3_ROW0 OFFSET3_ROW1 B4 B3 B2 B1 B0 VTOP VREFH VREFL VDD VSS}
+set probes {T0 T1 T2 T3 OUTA OUTB}
+# riser side of nets that are not decided by their suffix
+set left  {T0 T2 VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
+           OFFSET4_ROW0 OFFSET3_ROW0 TRST TRD VTOP AVB AVD S0B S0D VDD}
+# inner riser order; the gate sits between VSS and VREFH
+set inner {VSS GATEA GATEB VREFH}
+
+# ---------------------------------------------------------------- geometry
+set PX     6.3        ;# unit column pitch
+set SLOT   3.6        ;# MOS slot pitch
+set ARM    0.6        ;# source and drain strap offset
+set RPITCH 0.8        ;# riser pitch
+set X0     0.0        ;# slot 0
+
+proc u {x} { return [expr {round($x * 200.0)}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] \
+        [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc sq {layer x y s} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+proc via {kind x y} {
+    switch $kind {
+        1 { sq metal1 $x $y 0.32; sq metal2 $x $y 0.32; sq via1 $x $y 0.26 }
+        2 { sq metal2 $x $y 0.40; sq metal3 $x $y 0.50; sq via2 $x $y 0.28 }
+        3 { sq metal3 $x $y 0.50; sq metal4 $x $y 0.50; sq via3 $x $y 0.32 }
+    }
+}
+proc tap {kind x1 y x2} {
+    set d [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    rect $d $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
+    rect ${d}cont [expr {$x1+0.13}] [expr {$y-0.085}] [expr {$x2-0.13}] [expr {$y+0.085}]
+    rect locali [expr {$x1+0.05}] [expr {$y-0.085}] [expr {$x2-0.05}] [expr {$y+0.085}]
+    rect viali [expr {$x1+0.13}] [expr {$y-0.085}] [expr {$x2-0.13}] [expr {$y+0.085}]
+    rect metal1 [expr {$x1+0.07}] [expr {$y-0.145}] [expr {$x2-0.07}] [expr {$y+0.145}]
+}
+
+# One generated master for each model and size, placed by getcell.
+set masters {}
+proc master {model args} {
+    global masters top
+    set key "$model $args"
+    if {![dict exists $masters $key]} {
+        load $top
+        box 0 0 0 0
+        set before [cellname list children $top]
+        set gen g[dict size $masters]
+        eval magic::gencell sky130::$model $gen $args
+        load $top
+        foreach c [cellname list children $top] {
+            if {$c ni $before} { dict set masters $key $c }
+        }
+        select cell $gen
+        delete
+    }
+    return [dict get $masters $key]
+}
+proc place {master name x y} {
+    select clear
+    box [u $x] [u $y] [u $x] [u $y]
+    getcell $master child 0 0 parent [u $x] [u $y]
+    identify $name
+    select clear
+}
+
+# ---------------------------------------------------------------- netlist
+# devs: name model w l nf g s d row x facing
+set devs {}
+proc add_dev {name model key g s d row slot} {
+    global devs size SLOT X0 N P NL PL
+    lassign $size($key) w l nf
+    set model [set $model]
+    set x [expr {$X0 + $SLOT * $slot}]
+    if {[string match *nfet* $model]} { set x [expr {$x + $SLOT / 2}] }
+    lappend devs [list $name $model $w $l $nf $g $s $d $row $x]
+}
+foreach {name m key g s d row slot} $cta {
+    foreach side {A B} {
+        set map [list _ $side]
+        set r $row
+        set sl $slot
+        if {$side eq "B"} {
+            if {$row == 2} { set r 3 }
+            set sl [expr {($m eq "N" ? 21 : 22) - $slot}]
+            if {$name eq "MAMP"} { set sl 21.5 }
+        }
+        add_dev ${name}_$side $m $key [string map $map $g] [string map $map $s] \
+            [string map $map $d] $r $sl
+    }
+}
+foreach {name m key g s d row slot} $qarray { add_dev $name $m $key $g $s $d $row $slot }
+
+# Terminals of a MOS: net x y. PMOS face down (gate below), NMOS face up.
+# The channel edge that faces the wiring is yedge.
+proc mos_terms {dev yedge} {
+    global ARM
+    lassign $dev name model w l nf g s d row x
+    set f [expr {[string match *nfet* $model] ? 1 : -1}]
+    if {$nf == 2} {
+        # AMP: sources at +-(l+0.29), drain in the middle, gate bar below
+        set p [expr {$l + 0.29}]
+        set ys [expr {$yedge + 0.3}]
+        set yg [expr {$yedge - 0.32}]
+        return [list [list $s [expr {$x-$p}] $ys] [list $d $x $ys] \
+                     [list $s [expr {$x+$p}] $ys] [list $g [expr {$x-1.4}] $yg]]
+    }
+    set yc [expr {$yedge - $f * $w / 2.0}]
+    set yg [expr {$yedge + $f * 0.56}]
+    return [list [list $s [expr {$x-$ARM}] $yc] [list $d [expr {$x+$ARM}] $yc] \
+                 [list $g $x $yg]]
+}
+
+# ---------------------------------------------------------------- channels
+# chan(id) nets; the array channel below row r is a$r, pair row k is p$k,
+# the cap row c. A net in two channels or a port gets a riser.
+array set chan {}
+proc chan_add {id net} {
+    global chan
+    if {![info exists chan($id)] || $net ni $chan($id)} { lappend chan($id) $net }
+}
+for {set r 0} {$r <= 10} {incr r} {
+    for {set c 0} {$c <= 9} {incr c} {
+        lassign [unit_nets $r $c] tnet bnet
+        chan_add a$r $bnet
+        if {$tnet eq "VSS"} { chan_add a$r VSS }
+    }
+}
+foreach t {T0 T1 T2 T3} { chan_add a1 $t }
+foreach t {SRCA SRCB}   { chan_add a5 $t }
+foreach dev $devs {
+    lassign $dev name model w l nf g s d row
+    foreach n [list $g $s $d] { chan_add p$row $n }
+}
+foreach n {VSS GATEA CAZA CAZB GATEB} { chan_add c $n }
+
+set risers {}
+foreach id [array names chan] {
+    foreach n $chan($id) { dict lappend seen $n $id }
+}
+dict for {n ids} $seen {
+    if {[llength $ids] > 1 || $n in $ports || $n in {VDD VSS}} { lappend risers $n }
+}
+
+# ---------------------------------------------------------------- drawing
+set top core
+set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
+drc off
+snap internal
+cellname rename (UNNAMED) $top
+load $top
+
+# track y of each net in each channel: ty(id,net); track layer tl(id)
+array set ty {}
+array set tl {}
+set stubs {}      ;# id net x y kind width
+set tapmet {}     ;# net y x1 x2: met1 tap strips joined to a riser
+proc stub {id net x y kind {width 0.2}} {
+    global stubs
+    lappend stubs [list $id $net $x $y $kind $width]
+}
+proc tracks {id ystart pitch layer} {
+    global chan ty tl
+    set tl($id) $layer
+    set i 0
+    foreach n $chan($id) {
+        set ty($id,$n) [expr {$ystart - $pitch * $i}]
+        incr i
+    }
+    return [expr {$ystart - $pitch * ($i - 1)}]
+}
+
+# ---- unit array: rows 10 down to 0
+lassign $size(unit) uw ul
+set unit [master sky130_fd_pr__cap_mim_m3_1 w $uw l $ul]
+set xmid [expr {$X0 + $SLOT * 11 + $SLOT / 4}]
+set y -2.2
+array set rowy {}
+for {set r 10} {$r >= 0} {incr r -1} {
+    set rowy($r) $y
+    for {set c 0} {$c <= 9} {incr c} {
+        set x [expr {$xmid + $PX * ($c - 4.5)}]
+        place $unit U${r}_$c $x $y
+        lassign [unit_nets $r $c] tnet bnet
+        stub a$r $bnet [expr {$x + 2.67}] [expr {$y - 2.0}] 4 0.4
+        if {$tnet eq "VSS"} { stub a$r VSS [expr {$x - 0.73}] [expr {$y - 1.6}] 4 0.4 }
+    }
+    set last [tracks a$r [expr {$y - 2.9}] 0.8 3]
+    set y [expr {$last - 2.9}]
+}
+# column lanes: one met4 line down each active column, onto its top track
+for {set c 1} {$c <= 8} {incr c} {
+    set x [expr {$xmid + $PX * ($c - 4.5)}]
+    foreach {rt rb} {4 1 9 5} {
+        set net [lindex [unit_nets $rb $c] 0]
+        stub a$rb $net [expr {$x - 0.73}] [expr {$rowy($rt) + 1.7}] 4 0.6
+    }
+}
+set yarray [expr {$y + 2.9 - 2.2}]
+
+# ---- pair rows 1 to 4
+set y [expr {$yarray - 1.5}]
+for {set k 1} {$k <= 4} {incr k} {
+    set pdev {}; set ndev {}
+    foreach dev $devs {
+        if {[lindex $dev 8] != $k} continue
+        if {[string match *nfet* [lindex $dev 1]]} { lappend ndev $dev } else { lappend pdev $dev }
+    }
+    set wp 0; set wn 0
+    foreach dev $pdev { set wp [expr {max($wp, [lindex $dev 2])}] }
+    foreach dev $ndev { set wn [expr {max($wn, [lindex $dev 2])}] }
+    # PMOS: channel bottom edge ypb; well taps above
+    set ysrc $y
+    set yvdd [expr {$y + 0.9}]
+    set ypb [expr {$y - 0.55 - $wp}]
+    # well segments: runs of PMOS on the same well net
+    set segs {}
+    foreach dev [lsort -real -index 9 $pdev] {
+        lassign $dev name model w l nf g s d row x
+        set well [expr {$nf == 2 ? $s : "VDD"}]
+        set half [expr {$nf == 2 ? 1.7 : 1.0}]
+        set x1 [expr {$x - $half}]; set x2 [expr {$x + $half}]
+        if {[llength $segs] && [lindex $segs end 0] eq $well && $well eq "VDD"} {
+            lset segs end 2 $x2
+        } else {
+            lappend segs [list $well $x1 $x2]
+        }
+        set yc [expr {$ypb + $w / 2.0}]
+        place [master $model w $w l $l nf $nf guard 0 topc 0 botc 1] $name $x [expr {$yc - 0.18}]
+        if {$nf == 2} {
+            # gate bar joins both fingers; sources climb to the well tap
+            rect metal1 [expr {$x-1.56}] [expr {$ypb-0.435}] [expr {$x+0.625}] [expr {$ypb-0.205}]
+            set p [expr {$l + 0.29}]
+            foreach sx [list [expr {$x-$p}] [expr {$x+$p}]] {
+                rect metal1 [expr {$sx-0.115}] [expr {$ypb+$w-0.1}] [expr {$sx+0.115}] $ysrc
+            }
+        } else {
+            set sd [expr {$l / 2.0 + 0.145}]
+            rect metal1 [expr {$x-$ARM}] [expr {$yc-0.115}] [expr {$x-$sd}] [expr {$yc+0.115}]
+            rect metal1 [expr {$x+$sd}] [expr {$yc-0.115}] [expr {$x+$ARM}] [expr {$yc+0.115}]
+            rect metal1 [expr {$x-0.16}] [expr {$ypb-0.2}] [expr {$x+0.16}] [expr {$ypb-0.72}]
+        }
+        foreach t [mos_terms $dev $ypb] { stub p$k {*}$t 1 }
+    }
+    foreach seg $segs {
+        lassign $seg well x1 x2
+        set yt [expr {$well eq "VDD" ? $yvdd : $ysrc}]
+        rect nwell $x1 [expr {$ypb - 0.6}] $x2 [expr {$yt + 0.45}]
+        tap n [expr {$x1 + 0.3}] $yt [expr {$x2 - 0.3}]
+        if {$well eq "VDD"} { lappend tapmet [list VDD $yt [expr {$x1 + 0.37}] [expr {$x2 - 0.37}]] }
+    }
+    set last [tracks p$k [expr {$ypb - 1.05}] 0.5 1]
+    # NMOS: channel top edge ynt; substrate tap below
+    set ynt [expr {$last - 1.05}]
+    foreach dev $ndev {
+        lassign $dev name model w l nf g s d row x
+        set yc [expr {$ynt - $w / 2.0}]
+        place [master $model w $w l $l nf $nf guard 0 topc 1 botc 0] $name $x [expr {$yc + 0.155}]
+        set sd [expr {$l / 2.0 + 0.145}]
+        rect metal1 [expr {$x-$ARM}] [expr {$yc-0.115}] [expr {$x-$sd}] [expr {$yc+0.115}]
+        rect metal1 [expr {$x+$sd}] [expr {$yc-0.115}] [expr {$x+$ARM}] [expr {$yc+0.115}]
+        rect metal1 [expr {$x-0.16}] [expr {$ynt+0.2}] [expr {$x+0.16}] [expr {$ynt+0.72}]
+        foreach t [mos_terms $dev $ynt] { stub p$k {*}$t 1 }
+    }
+    set yvss [expr {$ynt - $wn - 0.6}]
+    set xs [lsort -real [lmap dev $ndev {lindex $dev 9}]]
+    set x1 [expr {[lindex $xs 0] - 1.0}]; set x2 [expr {[lindex $xs end] + 1.0}]
+    tap p $x1 $yvss $x2
+    lappend tapmet [list VSS $yvss [expr {$x1 + 0.07}] [expr {$x2 - 0.07}]]
+    set y [expr {$yvss - 2.8}]
+}
+
+# ---- cap row: gate hold and auto-zero capacitors
+lassign $size(ch) hw hl
+lassign $size(caz) zw zl
+set ytop [expr {$y}]
+set xr [expr {$X0 + $SLOT * 22 + $SLOT / 2 + 1.0}]
+set caps [list \
+    XCH_A  GATEA $hw $hl [expr {$X0 - 1.0 + $hw / 2 + 0.93}] \
+    XCAZ_A CAZA  $zw $zl [expr {$X0 - 1.0 + $hw + 2.0 + 0.93 + $zw / 2 + 0.93}] \
+    XCAZ_B CAZB  $zw $zl [expr {$xr - $hw - 2.0 - 0.93 - $zw / 2 - 0.93 - 0.8}] \
+    XCH_B  GATEB $hw $hl [expr {$xr - $hw / 2 - 0.93 - 0.8}]]
+set ybot $ytop
+foreach {name net w l x} $caps {
+    set yc [expr {$ytop - $l / 2.0 - 0.2}]
+    place [master sky130_fd_pr__cap_mim_m3_1 w $w l $l] $name $x $yc
+    stub c $net [expr {$x - 0.73}] [expr {$yc - $l / 2.0 + 0.4}] 4 0.4
+    stub c VSS [expr {$x + $w / 2.0 + 0.67}] [expr {$yc - $l / 2.0}] 4 0.4
+    set ybot [expr {min($ybot, $yc - $l / 2.0 - 0.2)}]
+}
+tracks c [expr {$ybot - 0.7}] 0.8 3
+
+# ---- risers: met2 columns left and right of the stack
+set xl [expr {$X0 - 3.0}]
+set xr [expr {$X0 + $SLOT * 22 + $SLOT / 2 + 3.0}]
+set lefts {}; set rights {}
+foreach n [concat $inner [lsort $risers]] {
+    if {$n ni $risers || $n in $lefts || $n in $rights} continue
+    if {$n in $left || [string match *A $n]} { lappend lefts $n } else { lappend rights $n }
+}
+array set rx {}
+set i 0
+foreach n $lefts  { set rx($n) [expr {$xl - $RPITCH * $i}]; incr i }
+set i 0
+foreach n $rights { set rx($n) [expr {$xr + $RPITCH * $i}]; incr i }
+
+# ---- stubs, tracks and risers
+array set span {}
+proc extend {key v} {
+    global span
+    if {[info exists span($key)]} {
+        lassign $span($key) a b
+        set span($key) [list [expr {min($a,$v)}] [expr {max($b,$v)}]]
+    } else { set span($key) [list $v $v] }
+}
+foreach s $stubs {
+    lassign $s id net x y kind width
+    set yt $ty($id,$net)
+    set h [expr {$width / 2.0}]
+    if {$kind == 1} {
+        via 1 $x $y
+        rect metal2 [expr {$x-$h}] $y [expr {$x+$h}] $yt
+        via [expr {$tl($id) == 1 ? 1 : 2}] $x $yt
+    } else {
+        rect metal4 [expr {$x-$h}] $y [expr {$x+$h}] $yt
+        via 3 $x $yt
+    }
+    extend $id,$net $x
+}
+foreach key [array names ty] {
+    lassign [split $key ,] id net
+    if {[info exists rx($net)]} {
+        extend $id,$net $rx($net)
+        via [expr {$tl($id) == 1 ? 1 : 2}] $rx($net) $ty($key)
+        extend riser,$net $ty($key)
+    }
+    if {![info exists span($id,$net)]} continue
+    lassign $span($id,$net) x1 x2
+    set yt $ty($key)
+    if {$tl($id) == 1} {
+        rect metal1 [expr {$x1-0.16}] [expr {$yt-0.1}] [expr {$x2+0.16}] [expr {$yt+0.1}]
+    } else {
+        rect metal3 [expr {$x1-0.25}] [expr {$yt-0.15}] [expr {$x2+0.25}] [expr {$yt+0.15}]
+    }
+}
+foreach t $tapmet {
+    lassign $t net yt x1 x2
+    set x [expr {$rx($net) < $x1 ? $rx($net) : $rx($net)}]
+    rect metal1 [expr {min($x1, $x) - 0.16}] [expr {$yt-0.145}] [expr {max($x2, $x) + 0.16}] [expr {$yt+0.145}]
+    via 1 $rx($net) $yt
+    extend riser,$net $yt
+}
+foreach n [concat $lefts $rights] {
+    lassign $span(riser,$n) y1 y2
+    rect metal2 [expr {$rx($n)-0.15}] [expr {$y1-0.2}] [expr {$rx($n)+0.15}] [expr {$y2+0.8}]
+}
+
+# ---------------------------------------------------------------- labels
+set i 0
+foreach n $ports {
+    lassign $span(riser,$n) y1 y2
+    box [u $rx($n)] [u [expr {$y2+0.6}]] [u $rx($n)] [u [expr {$y2+0.6}]]
+    label $n c metal2
+    port make [incr i]
+}
+foreach n $probes {
+    set id [expr {[string match T* $n] ? "a1" : "p1"}]
+    set layer [expr {$tl($id) == 1 ? "metal1" : "metal3"}]
+    lassign $span($id,$n) x1 x2
+    set x [expr {($x1 + $x2) / 2.0 + 0.05}]
+    box [u $x] [u $ty($id,$n)] [u $x] [u $ty($id,$n)]
+    label $n c $layer
+}
+
+select top cell
+file mkdir $out
+gds write $out/core.gds
+puts "core: [llength $devs] MOS, [llength $lefts] + [llength $rights] risers"
+quit -noprompt
