@@ -189,7 +189,7 @@ set left  {T0 T2 VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 
 set inner {VSS GATEA GATEB VREFH}
 
 # ---------------------------------------------------------------- geometry
-set PX     6.3        ;# unit column pitch
+set PX     7.1        ;# unit column pitch: 1.34 um from a MIM to other met3
 set SLOT   3.6        ;# MOS slot pitch
 set ARM    0.6        ;# source and drain strap offset
 set RPITCH 0.8        ;# riser pitch
@@ -370,8 +370,8 @@ for {set r 10} {$r >= 0} {incr r -1} {
         stub a$r $bnet [expr {$x + 2.67}] [expr {$y - 2.0}] 4 0.4
         if {$tnet eq "VSS"} { stub a$r VSS [expr {$x - 0.73}] [expr {$y - 1.6}] 4 0.4 }
     }
-    set last [tracks a$r [expr {$y - 2.9}] 0.8 3]
-    set y [expr {$last - 2.9}]
+    set last [tracks a$r [expr {$y - 3.65}] 0.8 3]
+    set y [expr {$last - 3.65}]
 }
 # column lanes: one met4 line down each active column, onto its top track
 for {set c 1} {$c <= 8} {incr c} {
@@ -381,7 +381,7 @@ for {set c 1} {$c <= 8} {incr c} {
         stub a$rb $net [expr {$x - 0.73}] [expr {$rowy($rt) + 1.7}] 4 0.6
     }
 }
-set yarray [expr {$y + 2.9 - 2.2}]
+set yarray [expr {$y + 3.65 - 2.2}]
 
 # ---- pair rows 1 to 4
 set y [expr {$yarray - 1.5}]
@@ -421,8 +421,8 @@ for {set k 1} {$k <= 4} {incr k} {
             }
         } else {
             set sd [expr {$l / 2.0 + 0.145}]
-            rect metal1 [expr {$x-$ARM}] [expr {$yc-0.115}] [expr {$x-$sd}] [expr {$yc+0.115}]
-            rect metal1 [expr {$x+$sd}] [expr {$yc-0.115}] [expr {$x+$ARM}] [expr {$yc+0.115}]
+            rect metal1 [expr {$x-$ARM}] [expr {$yc-0.16}] [expr {$x-$sd}] [expr {$yc+0.16}]
+            rect metal1 [expr {$x+$sd}] [expr {$yc-0.16}] [expr {$x+$ARM}] [expr {$yc+0.16}]
             rect metal1 [expr {$x-0.16}] [expr {$ypb-0.2}] [expr {$x+0.16}] [expr {$ypb-0.72}]
         }
         foreach t [mos_terms $dev $ypb] { stub p$k {*}$t 1 }
@@ -442,11 +442,12 @@ for {set k 1} {$k <= 4} {incr k} {
         set yc [expr {$ynt - $w / 2.0}]
         place [master $model w $w l $l nf $nf guard 0 topc 1 botc 0] $name $x [expr {$yc + 0.155}]
         set sd [expr {$l / 2.0 + 0.145}]
-        rect metal1 [expr {$x-$ARM}] [expr {$yc-0.115}] [expr {$x-$sd}] [expr {$yc+0.115}]
-        rect metal1 [expr {$x+$sd}] [expr {$yc-0.115}] [expr {$x+$ARM}] [expr {$yc+0.115}]
+        rect metal1 [expr {$x-$ARM}] [expr {$yc-0.16}] [expr {$x-$sd}] [expr {$yc+0.16}]
+        rect metal1 [expr {$x+$sd}] [expr {$yc-0.16}] [expr {$x+$ARM}] [expr {$yc+0.16}]
         rect metal1 [expr {$x-0.16}] [expr {$ynt+0.2}] [expr {$x+0.16}] [expr {$ynt+0.72}]
         foreach t [mos_terms $dev $ynt] { stub p$k {*}$t 1 }
     }
+    puts [format "pair row %d: PMOS edge %.2f, NMOS edge %.2f, %d tracks" $k $ypb $ynt [llength $chan(p$k)]]
     set yvss [expr {$ynt - $wn - 0.6}]
     set xs [lsort -real [lmap dev $ndev {lindex $dev 9}]]
     set x1 [expr {[lindex $xs 0] - 1.0}]; set x2 [expr {[lindex $xs end] + 1.0}]
@@ -462,8 +463,8 @@ set ytop [expr {$y}]
 set xr [expr {$X0 + $SLOT * 22 + $SLOT / 2 + 1.0}]
 set caps [list \
     XCH_A  GATEA $hw $hl [expr {$X0 - 1.0 + $hw / 2 + 0.93}] \
-    XCAZ_A CAZA  $zw $zl [expr {$X0 - 1.0 + $hw + 2.0 + 0.93 + $zw / 2 + 0.93}] \
-    XCAZ_B CAZB  $zw $zl [expr {$xr - $hw - 2.0 - 0.93 - $zw / 2 - 0.93 - 0.8}] \
+    XCAZ_A CAZA  $zw $zl [expr {$X0 - 1.0 + $hw + 1.86 + 1.6 + $zw / 2 + 0.93}] \
+    XCAZ_B CAZB  $zw $zl [expr {$xr - 0.8 - $hw - 1.86 - 1.6 - $zw / 2 - 0.93}] \
     XCH_B  GATEB $hw $hl [expr {$xr - $hw / 2 - 0.93 - 0.8}]]
 set ybot $ytop
 foreach {name net w l x} $caps {
@@ -473,7 +474,7 @@ foreach {name net w l x} $caps {
     stub c VSS [expr {$x + $w / 2.0 + 0.67}] [expr {$yc - $l / 2.0}] 4 0.4
     set ybot [expr {min($ybot, $yc - $l / 2.0 - 0.2)}]
 }
-tracks c [expr {$ybot - 0.7}] 0.8 3
+tracks c [expr {$ybot - 1.45}] 0.8 3
 
 # ---- risers: met2 columns left and right of the stack
 set xl [expr {$X0 - 3.0}]
