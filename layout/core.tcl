@@ -25,8 +25,8 @@ array set size {
     avgn    {1.0  0.15 1}
     avgp    {1.0  0.35 1}
     unit    {4 4}
-    ch      {16 20}
-    caz     {16 16}
+    ch      {18.53 18.53}
+    caz     {16.56 16.56}
 }
 set N  sky130_fd_pr__nfet_01v8
 set P  sky130_fd_pr__pfet_01v8
