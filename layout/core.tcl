@@ -77,27 +77,27 @@ set cta {
     MAZCL   N  min  CLB_    CAZ_    AZN_    1  4
 }
 set qarray {
-    MSELT0P P  min  S0B     OUTA    T0      1  5
+    MSELT0P P  min  S0B     OUTA    T0      1  4
     MSELT0N N  min  S0D     OUTA    T0      1  5
-    MSELT2P P  min  S1B     OUTA    T2      1  6
-    MSELT2N N  min  S1D     OUTA    T2      1  6
-    MRSTT0  N  min  TRD     VSS     T0      1  7
-    MRSTT2  N  min  TRD     VSS     T2      1  8
-    MAVGT0P PL avgp AVB     T0      VTOP    1  9
-    MAVGT0N NL avgn AVD     T0      VTOP    1  9
+    MRSTT0  N  min  TRD     VSS     T0      1  6
+    MAVGT0P PL avgp AVB     T0      VTOP    1  6
+    MAVGT0N NL avgn AVD     T0      VTOP    1  7
+    MSELT2P P  min  S1B     OUTA    T2      1  8
+    MSELT2N N  min  S1D     OUTA    T2      1  8
+    MRSTT2  N  min  TRD     VSS     T2      1  9
     MAVGT2P PL avgp AVB     T2      VTOP    1  10
     MAVGT2N NL avgn AVD     T2      VTOP    1  10
-    MRSTVT  N  min  TRD     VSS     VTOP    3  4
     MAVGT3P PL avgp AVB     T3      VTOP    1  12
     MAVGT3N NL avgn AVD     T3      VTOP    1  11
-    MAVGT1P PL avgp AVB     T1      VTOP    1  13
-    MAVGT1N NL avgn AVD     T1      VTOP    1  12
-    MRSTT3  N  min  TRD     VSS     T3      1  13
-    MRSTT1  N  min  TRD     VSS     T1      1  14
-    MSELT3P P  min  S1B     OUTB    T3      1  16
-    MSELT3N N  min  S1D     OUTB    T3      1  15
-    MSELT1P P  min  S0B     OUTB    T1      1  17
+    MRSTT3  N  min  TRD     VSS     T3      1  12
+    MSELT3P P  min  S1B     OUTB    T3      1  14
+    MSELT3N N  min  S1D     OUTB    T3      1  13
+    MAVGT1P PL avgp AVB     T1      VTOP    1  16
+    MAVGT1N NL avgn AVD     T1      VTOP    1  14
+    MRSTT1  N  min  TRD     VSS     T1      1  15
+    MSELT1P P  min  S0B     OUTB    T1      1  18
     MSELT1N N  min  S0D     OUTB    T1      1  16
+    MRSTVT  N  min  TRD     VSS     VTOP    3  4
     MS0BP   P  min  SELR0   VDD     S0B     2  16
     MS0BN   N  min  SELR0   VSS     S0B     2  16
     MS0DP   P  min  S0B     VDD     S0D     2  17
@@ -183,17 +183,27 @@ set ports {COLA COLB CLAMP AZ SELR0 SELR1 TRST AVG OFFSET4_ROW0 OFFSET4_ROW1
            OFFSET3_ROW0 OFFSET3_ROW1 B4 B3 B2 B1 B0 VTOP VREFH VREFL VDD VSS}
 set probes {T0 T1 T2 T3 OUTA OUTB}
 # riser side of nets that are not decided by their suffix
-set left  {T0 T2 VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
+set left  {VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
            OFFSET4_ROW0 OFFSET3_ROW0 TRST TRD VTOP AVB AVD S0B S0D VDD}
-# inner riser order; the gate sits between VSS and VREFH
-set inner {VSS GATEA GATEB VREFH}
+
+# ---------------------------------------------------------------- tracks
+# Track rows of the CTA channel, from the PMOS side down; nets in one row
+# do not overlap. The gate lies between VSS and the diode's gate line, away
+# from the drain; the group tops lie between the drains and their gates.
+set trackrows(p1) {
+    {SRCA SRCB} VREFH {KICKA KICKB} {AZRA AZRB} {KCKBA KCKBB} S0B S1B AVB VTOP
+    {T0 T1} {T2 T3} {OUTA OUTB} VSS {GATEA GATEB} {AZDA AZDB} {ORSTA ORSTB}
+    {AZNA AZNB} {CLBA CLBB} {CAZA CAZB} S0D S1D TRD AVD
+}
 
 # ---------------------------------------------------------------- geometry
-set PX     7.1        ;# unit column pitch: 1.34 um from a MIM to other met3
+set PX     7.2        ;# unit column pitch: 1.34 um from a MIM to other met3
 set SLOT   3.6        ;# MOS slot pitch
 set ARM    0.6        ;# source and drain strap offset
 set RPITCH 0.8        ;# riser pitch
 set X0     0.0        ;# slot 0
+set XMID   [expr {$X0 + 11 * $SLOT}]        ;# centre of the stack
+set XEND   [expr {$X0 + 22 * $SLOT + 2.9}]  ;# right edge of the pair rows
 
 proc u {x} { return [expr {round($x * 200.0)}] }
 proc rect {layer x1 y1 x2 y2} {
@@ -250,7 +260,7 @@ proc place {master name x y} {
 }
 
 # ---------------------------------------------------------------- netlist
-# devs: name model w l nf g s d row x facing
+# devs: name model w l nf g s d row x
 set devs {}
 proc add_dev {name model key g s d row slot} {
     global devs size SLOT X0 N P NL PL
@@ -276,8 +286,8 @@ foreach {name m key g s d row slot} $cta {
 }
 foreach {name m key g s d row slot} $qarray { add_dev $name $m $key $g $s $d $row $slot }
 
-# Terminals of a MOS: net x y. PMOS face down (gate below), NMOS face up.
-# The channel edge that faces the wiring is yedge.
+# Terminals of a MOS: net x y. PMOS face down (gate below), NMOS face up;
+# yedge is the channel edge that faces the wiring.
 proc mos_terms {dev yedge} {
     global ARM
     lassign $dev name model w l nf g s d row x
@@ -297,8 +307,10 @@ proc mos_terms {dev yedge} {
 }
 
 # ---------------------------------------------------------------- channels
-# chan(id) nets; the array channel below row r is a$r, pair row k is p$k,
-# the cap row c. A net in two channels or a port gets a riser.
+# chan(id): nets of a channel. The array channel below row r is a$r, the
+# pair row k is p$k, the cap row c. Group tops and gates reach the CTA
+# channel by met4 drops over the rows between (column gaps, free slots);
+# any other net in two channels, and every port, gets a riser.
 array set chan {}
 proc chan_add {id net} {
     global chan
@@ -317,14 +329,20 @@ foreach dev $devs {
     lassign $dev name model w l nf g s d row
     foreach n [list $g $s $d] { chan_add p$row $n }
 }
-foreach n {VSS GATEA CAZA CAZB GATEB} { chan_add c $n }
+foreach n {VSS CAZA CAZB} { chan_add c $n }
+
+# drops: net x; group tops from a1, gates from their hold capacitor
+set drops [list T0 [expr {$XMID - 3 * $PX}] T2 [expr {$XMID - $PX}] \
+                T3 [expr {$XMID + $PX}]     T1 [expr {$XMID + 3 * $PX}] \
+                GATEA [expr {$X0 - 0.6}]    GATEB [expr {$X0 + 22 * $SLOT + 0.6}]]
 
 set risers {}
 foreach id [array names chan] {
     foreach n $chan($id) { dict lappend seen $n $id }
 }
 dict for {n ids} $seen {
-    if {[llength $ids] > 1 || $n in $ports || $n in {VDD VSS}} { lappend risers $n }
+    if {[dict exists $drops $n]} continue
+    if {[llength $ids] > 1 || $n in $ports} { lappend risers $n }
 }
 
 # ---------------------------------------------------------------- drawing
@@ -335,21 +353,27 @@ snap internal
 cellname rename (UNNAMED) $top
 load $top
 
-# track y of each net in each channel: ty(id,net); track layer tl(id)
-array set ty {}
-array set tl {}
+array set ty {}   ;# track y of a net in a channel: ty(id,net)
+array set tl {}   ;# track layer of a channel, 1 or 3
 set stubs {}      ;# id net x y kind width
 set tapmet {}     ;# net y x1 x2: met1 tap strips joined to a riser
 proc stub {id net x y kind {width 0.2}} {
     global stubs
     lappend stubs [list $id $net $x $y $kind $width]
 }
+# one track row for each net, or the rows given for the channel
 proc tracks {id ystart pitch layer} {
-    global chan ty tl
+    global chan ty tl trackrows
     set tl($id) $layer
-    set i 0
+    set rows [expr {[info exists trackrows($id)] ? $trackrows($id) : {}}]
     foreach n $chan($id) {
-        set ty($id,$n) [expr {$ystart - $pitch * $i}]
+        if {$n ni [concat {*}$rows]} { lappend rows $n }
+    }
+    set i 0
+    foreach row $rows {
+        foreach n $row {
+            if {$n in $chan($id)} { set ty($id,$n) [expr {$ystart - $pitch * $i}] }
+        }
         incr i
     }
     return [expr {$ystart - $pitch * ($i - 1)}]
@@ -358,13 +382,12 @@ proc tracks {id ystart pitch layer} {
 # ---- unit array: rows 10 down to 0
 lassign $size(unit) uw ul
 set unit [master sky130_fd_pr__cap_mim_m3_1 w $uw l $ul]
-set xmid [expr {$X0 + $SLOT * 11 + $SLOT / 4}]
 set y -2.2
 array set rowy {}
 for {set r 10} {$r >= 0} {incr r -1} {
     set rowy($r) $y
     for {set c 0} {$c <= 9} {incr c} {
-        set x [expr {$xmid + $PX * ($c - 4.5)}]
+        set x [expr {$XMID + $PX * ($c - 4.5)}]
         place $unit U${r}_$c $x $y
         lassign [unit_nets $r $c] tnet bnet
         stub a$r $bnet [expr {$x + 2.67}] [expr {$y - 2.0}] 4 0.4
@@ -375,17 +398,17 @@ for {set r 10} {$r >= 0} {incr r -1} {
 }
 # column lanes: one met4 line down each active column, onto its top track
 for {set c 1} {$c <= 8} {incr c} {
-    set x [expr {$xmid + $PX * ($c - 4.5)}]
+    set x [expr {$XMID + $PX * ($c - 4.5)}]
     foreach {rt rb} {4 1 9 5} {
         set net [lindex [unit_nets $rb $c] 0]
         stub a$rb $net [expr {$x - 0.73}] [expr {$rowy($rt) + 1.7}] 4 0.6
     }
 }
-set yarray [expr {$y + 3.65 - 2.2}]
+set y [expr {$y + 3.65 - 2.2 - 1.5}]
 
-# ---- pair rows 1 to 4
-set y [expr {$yarray - 1.5}]
-for {set k 1} {$k <= 4} {incr k} {
+# ---- pair row k from y down; returns the y below it
+proc pair_row {k y} {
+    global devs chan tapmet ARM
     set pdev {}; set ndev {}
     foreach dev $devs {
         if {[lindex $dev 8] != $k} continue
@@ -394,11 +417,11 @@ for {set k 1} {$k <= 4} {incr k} {
     set wp 0; set wn 0
     foreach dev $pdev { set wp [expr {max($wp, [lindex $dev 2])}] }
     foreach dev $ndev { set wn [expr {max($wn, [lindex $dev 2])}] }
-    # PMOS: channel bottom edge ypb; well taps above
+    # PMOS: channel bottom edge ypb; well taps above (source well taps at
+    # y, VDD taps 0.9 um higher so their straps pass over a source well)
     set ysrc $y
     set yvdd [expr {$y + 0.9}]
     set ypb [expr {$y - 0.55 - $wp}]
-    # well segments: runs of PMOS on the same well net
     set segs {}
     foreach dev [lsort -real -index 9 $pdev] {
         lassign $dev name model w l nf g s d row x
@@ -447,41 +470,54 @@ for {set k 1} {$k <= 4} {incr k} {
         rect metal1 [expr {$x-0.16}] [expr {$ynt+0.2}] [expr {$x+0.16}] [expr {$ynt+0.72}]
         foreach t [mos_terms $dev $ynt] { stub p$k {*}$t 1 }
     }
-    puts [format "pair row %d: PMOS edge %.2f, NMOS edge %.2f, %d tracks" $k $ypb $ynt [llength $chan(p$k)]]
+    puts [format "pair row %d: PMOS edge %.2f, NMOS edge %.2f" $k $ypb $ynt]
     set yvss [expr {$ynt - $wn - 0.6}]
     set xs [lsort -real [lmap dev $ndev {lindex $dev 9}]]
     set x1 [expr {[lindex $xs 0] - 1.0}]; set x2 [expr {[lindex $xs end] + 1.0}]
     tap p $x1 $yvss $x2
     lappend tapmet [list VSS $yvss [expr {$x1 + 0.07}] [expr {$x2 - 0.07}]]
-    set y [expr {$yvss - 2.8}]
+    return [expr {$yvss - 1.0}]
 }
 
-# ---- cap row: gate hold and auto-zero capacitors
-lassign $size(ch) hw hl
-lassign $size(caz) zw zl
-set ytop [expr {$y}]
-set xr [expr {$X0 + $SLOT * 22 + $SLOT / 2 + 1.0}]
-set caps [list \
-    XCH_A  GATEA $hw $hl [expr {$X0 - 1.0 + $hw / 2 + 0.93}] \
-    XCAZ_A CAZA  $zw $zl [expr {$X0 - 1.0 + $hw + 1.86 + 1.6 + $zw / 2 + 0.93}] \
-    XCAZ_B CAZB  $zw $zl [expr {$xr - 0.8 - $hw - 1.86 - 1.6 - $zw / 2 - 0.93}] \
-    XCH_B  GATEB $hw $hl [expr {$xr - $hw / 2 - 0.93 - 0.8}]]
-set ybot $ytop
-foreach {name net w l x} $caps {
-    set yc [expr {$ytop - $l / 2.0 - 0.2}]
-    place [master sky130_fd_pr__cap_mim_m3_1 w $w l $l] $name $x $yc
-    stub c $net [expr {$x - 0.73}] [expr {$yc - $l / 2.0 + 0.4}] 4 0.4
-    stub c VSS [expr {$x + $w / 2.0 + 0.67}] [expr {$yc - $l / 2.0}] 4 0.4
-    set ybot [expr {min($ybot, $yc - $l / 2.0 - 0.2)}]
+# ---- cap row: gate hold and auto-zero capacitors, beside their CTA; the
+# gate hold lies under the CTA's PMOS corner, its gate drop at the edge
+proc cap_row {y} {
+    global size X0 XEND gatey
+    lassign $size(ch) hw hl
+    lassign $size(caz) zw zl
+    set l1 [expr {$X0 - 1.8}]
+    set l2 [expr {$l1 + $hw + 1.86 + 1.6}]
+    set r1 $XEND
+    set r2 [expr {$r1 - $hw - 1.86 - 1.6}]
+    set ybot $y
+    foreach {name net w l x} [list \
+            XCH_A  GATEA $hw $hl [expr {$l1 + 0.93 + $hw / 2.0}] \
+            XCAZ_A CAZA  $zw $zl [expr {$l2 + 0.93 + $zw / 2.0}] \
+            XCAZ_B CAZB  $zw $zl [expr {$r2 - 0.93 - $zw / 2.0}] \
+            XCH_B  GATEB $hw $hl [expr {$r1 - 0.93 - $hw / 2.0}]] {
+        set yc [expr {$y - $l / 2.0 - 0.2}]
+        place [master sky130_fd_pr__cap_mim_m3_1 w $w l $l] $name $x $yc
+        if {[string match GATE* $net]} {
+            set gatey($net) [expr {$yc + $l / 2.0 - 0.4}]
+        } else {
+            stub c $net [expr {$x - 0.73}] [expr {$yc - $l / 2.0 + 0.4}] 4 0.4
+        }
+        stub c VSS [expr {$x + $w / 2.0 + 0.67}] [expr {$yc - $l / 2.0}] 4 0.4
+        set ybot [expr {min($ybot, $yc - $l / 2.0 - 0.2)}]
+    }
+    set last [tracks c [expr {$ybot - 1.45}] 0.8 3]
+    return [expr {$last - 1.5}]
 }
-tracks c [expr {$ybot - 1.45}] 0.8 3
+
+set y [pair_row 1 $y]
+set y [cap_row [expr {$y - 0.5}]]
+for {set k 2} {$k <= 4} {incr k} { set y [pair_row $k [expr {$y - 1.8}]] }
 
 # ---- risers: met2 columns left and right of the stack
 set xl [expr {$X0 - 3.0}]
-set xr [expr {$X0 + $SLOT * 22 + $SLOT / 2 + 3.0}]
+set xr [expr {$XEND + 1.0}]
 set lefts {}; set rights {}
-foreach n [concat $inner [lsort $risers]] {
-    if {$n ni $risers || $n in $lefts || $n in $rights} continue
+foreach n [lsort $risers] {
     if {$n in $left || [string match *A $n]} { lappend lefts $n } else { lappend rights $n }
 }
 array set rx {}
@@ -490,7 +526,7 @@ foreach n $lefts  { set rx($n) [expr {$xl - $RPITCH * $i}]; incr i }
 set i 0
 foreach n $rights { set rx($n) [expr {$xr + $RPITCH * $i}]; incr i }
 
-# ---- stubs, tracks and risers
+# ---- stubs, drops, tracks and risers
 array set span {}
 proc extend {key v} {
     global span
@@ -513,6 +549,14 @@ foreach s $stubs {
     }
     extend $id,$net $x
 }
+foreach {net x} $drops {
+    set yt $ty(p1,$net)
+    set y0 [expr {[string match T* $net] ? $ty(a1,$net) : $gatey($net)}]
+    if {[string match T* $net]} { via 3 $x $y0; extend a1,$net $x }
+    rect metal4 [expr {$x-0.2}] $y0 [expr {$x+0.2}] $yt
+    via 3 $x $yt; via 2 $x $yt; via 1 $x $yt
+    extend p1,$net $x
+}
 foreach key [array names ty] {
     lassign [split $key ,] id net
     if {[info exists rx($net)]} {
@@ -520,8 +564,24 @@ foreach key [array names ty] {
         via [expr {$tl($id) == 1 ? 1 : 2}] $rx($net) $ty($key)
         extend riser,$net $ty($key)
     }
-    if {![info exists span($id,$net)]} continue
-    lassign $span($id,$net) x1 x2
+}
+# shared track rows must not touch
+foreach id [array names tl] {
+    set used {}
+    foreach key [array names ty $id,*] {
+        set net [lindex [split $key ,] 1]
+        lassign $span($key) x1 x2
+        foreach {other y o1 o2} $used {
+            if {$y == $ty($key) && $x1 < $o2 + 1.0 && $o1 < $x2 + 1.0} {
+                error "channel $id: $net and $other share a track"
+            }
+        }
+        lappend used $net $ty($key) $x1 $x2
+    }
+}
+foreach key [array names ty] {
+    lassign [split $key ,] id net
+    lassign $span($key) x1 x2
     set yt $ty($key)
     if {$tl($id) == 1} {
         rect metal1 [expr {$x1-0.16}] [expr {$yt-0.1}] [expr {$x2+0.16}] [expr {$yt+0.1}]
@@ -531,8 +591,8 @@ foreach key [array names ty] {
 }
 foreach t $tapmet {
     lassign $t net yt x1 x2
-    set x [expr {$rx($net) < $x1 ? $rx($net) : $rx($net)}]
-    rect metal1 [expr {min($x1, $x) - 0.16}] [expr {$yt-0.145}] [expr {max($x2, $x) + 0.16}] [expr {$yt+0.145}]
+    rect metal1 [expr {min($x1, $rx($net)) - 0.16}] [expr {$yt-0.145}] \
+                [expr {max($x2, $rx($net)) + 0.16}] [expr {$yt+0.145}]
     via 1 $rx($net) $yt
     extend riser,$net $yt
 }
@@ -550,12 +610,10 @@ foreach n $ports {
     port make [incr i]
 }
 foreach n $probes {
-    set id [expr {[string match T* $n] ? "a1" : "p1"}]
-    set layer [expr {$tl($id) == 1 ? "metal1" : "metal3"}]
-    lassign $span($id,$n) x1 x2
+    lassign $span(p1,$n) x1 x2
     set x [expr {($x1 + $x2) / 2.0 + 0.05}]
-    box [u $x] [u $ty($id,$n)] [u $x] [u $ty($id,$n)]
-    label $n c $layer
+    box [u $x] [u $ty(p1,$n)] [u $x] [u $ty(p1,$n)]
+    label $n c metal1
 }
 
 select top cell
