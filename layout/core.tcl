@@ -67,21 +67,21 @@ set cta {
     MKCKBN  N  min  KCK_    VSS     KCKB_   2  12
     MCLAMP  N  min  CLD_    VSS     COL_    2  13
     MKICKN  N  min  KCKB_   VSS     KICK_   2  14
-    MKICKP  P  min  KCKB_   VREFH   KICK_   1  3
+    MKICKP  P  min  KCKB_   VREFH   KICK_   1  1
     MAZRST  N  min  CLD_    VSS     CAZ_    2  15
-    MAMP    P  amp  GATE_   SRC_    OUT_    1  0.5
+    MAMP    P  amp  GATE_   SRC_    OUT_    1  6.5
     MHOLD   P  hold AZR_    VREFH   SRC_    1  2
-    MDIODE  N  diode AZD_   OUT_    GATE_   1  1
-    MORST   N  min  ORST_   VSS     OUT_    1  2
+    MDIODE  N  diode AZD_   OUT_    GATE_   1  5
+    MORST   N  min  ORST_   VSS     OUT_    1  7
     MAZ     N  min  AZD_    AZN_    OUT_    1  3
-    MAZCL   N  min  CLB_    CAZ_    AZN_    1  4
+    MAZCL   N  min  CLB_    CAZ_    AZN_    1  2
 }
 set qarray {
     MSELT0P P  min  S0B     OUTA    T0      1  4
-    MSELT0N N  min  S0D     OUTA    T0      1  5
-    MRSTT0  N  min  TRD     VSS     T0      1  6
-    MAVGT0P PL avgp AVB     T0      VTOP    1  6
-    MAVGT0N NL avgn AVD     T0      VTOP    1  7
+    MSELT0N N  min  S0D     OUTA    T0      1  4
+    MRSTT0  N  min  TRD     VSS     T0      1  1
+    MAVGT0P PL avgp AVB     T0      VTOP    1  3
+    MAVGT0N NL avgn AVD     T0      VTOP    1  0
     MSELT2P P  min  S1B     OUTA    T2      1  8
     MSELT2N N  min  S1D     OUTA    T2      1  8
     MRSTT2  N  min  TRD     VSS     T2      1  9
@@ -92,11 +92,11 @@ set qarray {
     MRSTT3  N  min  TRD     VSS     T3      1  12
     MSELT3P P  min  S1B     OUTB    T3      1  14
     MSELT3N N  min  S1D     OUTB    T3      1  13
-    MAVGT1P PL avgp AVB     T1      VTOP    1  16
-    MAVGT1N NL avgn AVD     T1      VTOP    1  14
-    MRSTT1  N  min  TRD     VSS     T1      1  15
+    MAVGT1P PL avgp AVB     T1      VTOP    1  19
+    MAVGT1N NL avgn AVD     T1      VTOP    1  21
+    MRSTT1  N  min  TRD     VSS     T1      1  20
     MSELT1P P  min  S0B     OUTB    T1      1  18
-    MSELT1N N  min  S0D     OUTB    T1      1  16
+    MSELT1N N  min  S0D     OUTB    T1      1  17
     MRSTVT  N  min  TRD     VSS     VTOP    3  4
     MS0BP   P  min  SELR0   VDD     S0B     2  16
     MS0BN   N  min  SELR0   VSS     S0B     2  16
@@ -278,7 +278,6 @@ foreach {name m key g s d row slot} $cta {
         if {$side eq "B"} {
             if {$row == 2} { set r 3 }
             set sl [expr {($m eq "N" ? 21 : 22) - $slot}]
-            if {$name eq "MAMP"} { set sl 21.5 }
         }
         add_dev ${name}_$side $m $key [string map $map $g] [string map $map $s] \
             [string map $map $d] $r $sl
@@ -287,22 +286,25 @@ foreach {name m key g s d row slot} $cta {
 foreach {name m key g s d row slot} $qarray { add_dev $name $m $key $g $s $d $row $slot }
 
 # Terminals of a MOS: net x y. PMOS face down (gate below), NMOS face up;
-# yedge is the channel edge that faces the wiring.
+# yedge is the channel edge that faces the wiring. The right half is the
+# mirror image of the left: source and drain, and the AMP's gate bar, swap.
+proc mirror {x} { global XMID; return [expr {$x > $XMID ? -1 : 1}] }
 proc mos_terms {dev yedge} {
     global ARM
     lassign $dev name model w l nf g s d row x
     set f [expr {[string match *nfet* $model] ? 1 : -1}]
+    set m [mirror $x]
     if {$nf == 2} {
         # AMP: sources at +-(l+0.29), drain in the middle, gate bar below
         set p [expr {$l + 0.29}]
         set ys [expr {$yedge + 0.3}]
         set yg [expr {$yedge - 0.32}]
         return [list [list $s [expr {$x-$p}] $ys] [list $d $x $ys] \
-                     [list $s [expr {$x+$p}] $ys] [list $g [expr {$x-1.4}] $yg]]
+                     [list $s [expr {$x+$p}] $ys] [list $g [expr {$x-$m*1.4}] $yg]]
     }
     set yc [expr {$yedge - $f * $w / 2.0}]
     set yg [expr {$yedge + $f * 0.56}]
-    return [list [list $s [expr {$x-$ARM}] $yc] [list $d [expr {$x+$ARM}] $yc] \
+    return [list [list $s [expr {$x-$m*$ARM}] $yc] [list $d [expr {$x+$m*$ARM}] $yc] \
                  [list $g $x $yg]]
 }
 
@@ -334,7 +336,7 @@ foreach n {VSS CAZA CAZB} { chan_add c $n }
 # drops: net x; group tops from a1, gates from their hold capacitor
 set drops [list T0 [expr {$XMID - 3 * $PX}] T2 [expr {$XMID - $PX}] \
                 T3 [expr {$XMID + $PX}]     T1 [expr {$XMID + 3 * $PX}] \
-                GATEA [expr {$X0 - 0.6}]    GATEB [expr {$X0 + 22 * $SLOT + 0.6}]]
+                GATEA [expr {$XMID - 18.6}] GATEB [expr {$XMID + 18.6}]]
 
 set risers {}
 foreach id [array names chan] {
@@ -437,7 +439,8 @@ proc pair_row {k y} {
         place [master $model w $w l $l nf $nf guard 0 topc 0 botc 1] $name $x [expr {$yc - 0.18}]
         if {$nf == 2} {
             # gate bar joins both fingers; sources climb to the well tap
-            rect metal1 [expr {$x-1.56}] [expr {$ypb-0.435}] [expr {$x+0.625}] [expr {$ypb-0.205}]
+            set m [mirror $x]
+            rect metal1 [expr {$x-$m*1.56}] [expr {$ypb-0.435}] [expr {$x+$m*0.625}] [expr {$ypb-0.205}]
             set p [expr {$l + 0.29}]
             foreach sx [list [expr {$x-$p}] [expr {$x+$p}]] {
                 rect metal1 [expr {$sx-0.115}] [expr {$ypb+$w-0.1}] [expr {$sx+0.115}] $ysrc
@@ -479,22 +482,22 @@ proc pair_row {k y} {
     return [expr {$yvss - 1.0}]
 }
 
-# ---- cap row: gate hold and auto-zero capacitors, beside their CTA; the
-# gate hold lies under the CTA's PMOS corner, its gate drop at the edge
+# ---- cap row: gate hold and auto-zero capacitors, each under its CTA; the
+# gate holds meet in the middle, under their PMOS, with the gate drops
 proc cap_row {y} {
     global size X0 XEND gatey
     lassign $size(ch) hw hl
     lassign $size(caz) zw zl
-    set l1 [expr {$X0 - 1.8}]
-    set l2 [expr {$l1 + $hw + 1.86 + 1.6}]
-    set r1 $XEND
-    set r2 [expr {$r1 - $hw - 1.86 - 1.6}]
+    global XMID
+    set gap 1.8
+    set h [expr {$XMID - $gap / 2 - 0.93 - $hw / 2.0}]
+    set z [expr {$h - $hw / 2.0 - $gap - 1.86 - $zw / 2.0}]
     set ybot $y
     foreach {name net w l x} [list \
-            XCH_A  GATEA $hw $hl [expr {$l1 + 0.93 + $hw / 2.0}] \
-            XCAZ_A CAZA  $zw $zl [expr {$l2 + 0.93 + $zw / 2.0}] \
-            XCAZ_B CAZB  $zw $zl [expr {$r2 - 0.93 - $zw / 2.0}] \
-            XCH_B  GATEB $hw $hl [expr {$r1 - 0.93 - $hw / 2.0}]] {
+            XCAZ_A CAZA  $zw $zl $z \
+            XCH_A  GATEA $hw $hl $h \
+            XCH_B  GATEB $hw $hl [expr {2 * $XMID - $h}] \
+            XCAZ_B CAZB  $zw $zl [expr {2 * $XMID - $z}]] {
         set yc [expr {$y - $l / 2.0 - 0.2}]
         place [master sky130_fd_pr__cap_mim_m3_1 w $w l $l] $name $x $yc
         if {[string match GATE* $net]} {
