@@ -12,7 +12,7 @@ TRIM      = build/trim/trim.csv build/trim/trim.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl synth layout trim plots column test unit rtl-test signoff pending clean
+.PHONY: all build rtl synth layout layout-png trim plots column test unit rtl-test signoff pending clean
 
 # ---------------------------------------------------------------- main job
 # Builds everything, then converts the column at the typical corner.
@@ -56,6 +56,12 @@ $(LAYOUT): layout/core.tcl
 	@mkdir -p $(dir $@)
 	$(MAGIC) layout/core.tcl > build/layout/core.log 2>&1 || (tail -20 build/layout/core.log; false)
 	@tail -1 build/layout/core.log
+
+# Redraws the picture of the core in doc/ (needs the klayout module).
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-png: $(LAYOUT)
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(LAYOUT) doc/core_layout.png --width 500
 
 # ---------------------------------------------------------------- trim
 # build/trim is regenerated from the trim bench at each corner; make trim
