@@ -67,21 +67,21 @@ set cta {
     MKCKBN  N  min  KCK_    VSS     KCKB_   2  12
     MCLAMP  N  min  CLD_    VSS     COL_    2  13
     MKICKN  N  min  KCKB_   VSS     KICK_   2  14
-    MKICKP  P  min  KCKB_   VREFH   KICK_   1  1
+    MKICKP  P  min  KCKB_   VREFH   KICK_   2  14
     MAZRST  N  min  CLD_    VSS     CAZ_    2  15
     MAMP    P  amp  GATE_   SRC_    OUT_    1  6.5
-    MHOLD   P  hold AZR_    VREFH   SRC_    1  2
+    MHOLD   P  hold AZR_    VREFH   SRC_    2  13
     MDIODE  N  diode AZD_   OUT_    GATE_   1  5
-    MORST   N  min  ORST_   VSS     OUT_    1  7
-    MAZ     N  min  AZD_    AZN_    OUT_    1  3
-    MAZCL   N  min  CLB_    CAZ_    AZN_    1  2
+    MORST   N  min  ORST_   VSS     OUT_    1  3
+    MAZ     N  min  AZD_    AZN_    OUT_    1  7
+    MAZCL   N  min  CLB_    CAZ_    AZN_    2  16
 }
 set qarray {
     MSELT0P P  min  S0B     OUTA    T0      1  4
     MSELT0N N  min  S0D     OUTA    T0      1  4
     MRSTT0  N  min  TRD     VSS     T0      1  1
     MAVGT0P PL avgp AVB     T0      VTOP    1  3
-    MAVGT0N NL avgn AVD     T0      VTOP    1  0
+    MAVGT0N NL avgn AVD     T0      VTOP    1  2
     MSELT2P P  min  S1B     OUTA    T2      1  8
     MSELT2N N  min  S1D     OUTA    T2      1  8
     MRSTT2  N  min  TRD     VSS     T2      1  9
@@ -93,19 +93,19 @@ set qarray {
     MSELT3P P  min  S1B     OUTB    T3      1  14
     MSELT3N N  min  S1D     OUTB    T3      1  13
     MAVGT1P PL avgp AVB     T1      VTOP    1  19
-    MAVGT1N NL avgn AVD     T1      VTOP    1  21
+    MAVGT1N NL avgn AVD     T1      VTOP    1  19
     MRSTT1  N  min  TRD     VSS     T1      1  20
     MSELT1P P  min  S0B     OUTB    T1      1  18
     MSELT1N N  min  S0D     OUTB    T1      1  17
     MRSTVT  N  min  TRD     VSS     VTOP    3  4
-    MS0BP   P  min  SELR0   VDD     S0B     2  16
-    MS0BN   N  min  SELR0   VSS     S0B     2  16
-    MS0DP   P  min  S0B     VDD     S0D     2  17
-    MS0DN   N  min  S0B     VSS     S0D     2  17
-    MTRBP   P  min  TRST    VDD     TRB     2  18
-    MTRBN   N  min  TRST    VSS     TRB     2  18
-    MTRDP   P  min  TRB     VDD     TRD     2  19
-    MTRDN   N  min  TRB     VSS     TRD     2  19
+    MS0BP   P  min  SELR0   VDD     S0B     2  17
+    MS0BN   N  min  SELR0   VSS     S0B     2  17
+    MS0DP   P  min  S0B     VDD     S0D     2  18
+    MS0DN   N  min  S0B     VSS     S0D     2  18
+    MTRBP   P  min  TRST    VDD     TRB     2  19
+    MTRBN   N  min  TRST    VSS     TRB     2  19
+    MTRDP   P  min  TRB     VDD     TRD     2  20
+    MTRDN   N  min  TRB     VSS     TRD     2  20
     MS1BP   P  min  SELR1   VDD     S1B     3  3
     MS1BN   N  min  SELR1   VSS     S1B     3  3
     MS1DP   P  min  S1B     VDD     S1D     3  2
@@ -188,12 +188,13 @@ set left  {VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
 
 # ---------------------------------------------------------------- tracks
 # Track rows of the CTA channel, from the PMOS side down; nets in one row
-# do not overlap. The gate lies between VSS and the diode's gate line, away
-# from the drain; the group tops lie between the drains and their gates.
+# do not overlap. PMOS-only nets lie near the PMOS, NMOS-only nets near the
+# NMOS. The gate lies next to the PMOS between two VSS tracks; the diode's
+# gate line follows the drain, so it screens the diode's gate strap from its
+# drain strap; the group tops have an empty row each side.
 set trackrows(p1) {
-    {SRCA SRCB} VREFH {KICKA KICKB} {AZRA AZRB} {KCKBA KCKBB} S0B S1B AVB VTOP
-    {T0 T1} {T2 T3} {OUTA OUTB} VSS {GATEA GATEB} {AZDA AZDB} {ORSTA ORSTB}
-    {AZNA AZNB} {CLBA CLBB} {CAZA CAZB} S0D S1D TRD AVD
+    {SRCA SRCB} VSS {GATEA GATEB} VSS S0B S1B AVB VTOP - {T0 T1} - {T2 T3} -
+    {OUTA OUTB} - {AZDA AZDB} {ORSTA ORSTB} S0D S1D TRD AVD
 }
 
 # ---------------------------------------------------------------- geometry
@@ -318,11 +319,11 @@ proc chan_add {id net} {
     global chan
     if {![info exists chan($id)] || $net ni $chan($id)} { lappend chan($id) $net }
 }
+proc dummy_column {c} { return [expr {$c == 0 || $c == 9}] }
 for {set r 0} {$r <= 10} {incr r} {
     for {set c 0} {$c <= 9} {incr c} {
-        lassign [unit_nets $r $c] tnet bnet
-        chan_add a$r $bnet
-        if {$tnet eq "VSS"} { chan_add a$r VSS }
+        if {[dummy_column $c]} continue
+        chan_add a$r [lindex [unit_nets $r $c] 1]
     }
 }
 foreach t {T0 T1 T2 T3} { chan_add a1 $t }
@@ -333,10 +334,11 @@ foreach dev $devs {
 }
 foreach n {VSS CAZA CAZB} { chan_add c $n }
 
-# drops: net x; group tops from a1, gates from their hold capacitor
+# drops: net x; group tops from a1, gates from their hold capacitor up
+# through the diode switch's drain
 set drops [list T0 [expr {$XMID - 3 * $PX}] T2 [expr {$XMID - $PX}] \
                 T3 [expr {$XMID + $PX}]     T1 [expr {$XMID + 3 * $PX}] \
-                GATEA [expr {$XMID - 18.6}] GATEB [expr {$XMID + 18.6}]]
+                GATEA [expr {$XMID - 19.2}] GATEB [expr {$XMID + 19.2}]]
 
 set risers {}
 foreach id [array names chan] {
@@ -363,9 +365,11 @@ proc stub {id net x y kind {width 0.2}} {
     global stubs
     lappend stubs [list $id $net $x $y $kind $width]
 }
-# one track row for each net, or the rows given for the channel
+# one track row for each net, or the rows given for the channel: "-" is an
+# empty row, a second VSS a shield across the channel
+set shields {}
 proc tracks {id ystart pitch layer} {
-    global chan ty tl trackrows
+    global chan ty tl trackrows shields
     set tl($id) $layer
     set rows [expr {[info exists trackrows($id)] ? $trackrows($id) : {}}]
     foreach n $chan($id) {
@@ -374,7 +378,12 @@ proc tracks {id ystart pitch layer} {
     set i 0
     foreach row $rows {
         foreach n $row {
-            if {$n in $chan($id)} { set ty($id,$n) [expr {$ystart - $pitch * $i}] }
+            set y [expr {$ystart - $pitch * $i}]
+            if {$n eq "VSS" && [info exists ty($id,VSS)]} {
+                lappend shields $id $y
+            } elseif {$n in $chan($id)} {
+                set ty($id,$n) $y
+            }
         }
         incr i
     }
@@ -391,6 +400,7 @@ for {set r 10} {$r >= 0} {incr r -1} {
     for {set c 0} {$c <= 9} {incr c} {
         set x [expr {$XMID + $PX * ($c - 4.5)}]
         place $unit U${r}_$c $x $y
+        if {[dummy_column $c]} continue
         lassign [unit_nets $r $c] tnet bnet
         stub a$r $bnet [expr {$x + 2.67}] [expr {$y - 2.0}] 4 0.4
         if {$tnet eq "VSS"} { stub a$r VSS [expr {$x - 0.73}] [expr {$y - 1.6}] 4 0.4 }
@@ -398,7 +408,14 @@ for {set r 10} {$r >= 0} {incr r -1} {
     set last [tracks a$r [expr {$y - 3.65}] 0.8 3]
     set y [expr {$last - 3.65}]
 }
-# column lanes: one met4 line down each active column, onto its top track
+# column lanes: one met4 line down each active column, onto its top track;
+# a dummy column has two, over its top plates and its bottom strips, down
+# to the VSS track below the array, so no VSS track runs under the groups
+foreach c {0 9} {
+    set x [expr {$XMID + $PX * ($c - 4.5)}]
+    stub a0 VSS [expr {$x - 0.73}] [expr {$rowy(10) + 1.7}] 4 0.6
+    stub a0 VSS [expr {$x + 2.67}] [expr {$rowy(10) + 2.0}] 4 0.4
+}
 for {set c 1} {$c <= 8} {incr c} {
     set x [expr {$XMID + $PX * ($c - 4.5)}]
     foreach {rt rb} {4 1 9 5} {
@@ -542,7 +559,10 @@ foreach s $stubs {
     lassign $s id net x y kind width
     set yt $ty($id,$net)
     set h [expr {$width / 2.0}]
-    if {$kind == 1} {
+    if {[dict exists $drops $net] && abs([dict get $drops $net] - $x) < 0.01} {
+        # a terminal on the drop's line takes the drop itself
+        via 1 $x $y; via 2 $x $y; via 3 $x $y
+    } elseif {$kind == 1} {
         via 1 $x $y
         rect metal2 [expr {$x-$h}] $y [expr {$x+$h}] $yt
         via [expr {$tl($id) == 1 ? 1 : 2}] $x $yt
@@ -556,7 +576,7 @@ foreach {net x} $drops {
     set yt $ty(p1,$net)
     set y0 [expr {[string match T* $net] ? $ty(a1,$net) : $gatey($net)}]
     if {[string match T* $net]} { via 3 $x $y0; extend a1,$net $x }
-    rect metal4 [expr {$x-0.2}] $y0 [expr {$x+0.2}] $yt
+    rect metal4 [expr {$x-0.15}] $y0 [expr {$x+0.15}] $yt
     via 3 $x $yt; via 2 $x $yt; via 1 $x $yt
     extend p1,$net $x
 }
@@ -591,6 +611,12 @@ foreach key [array names ty] {
     } else {
         rect metal3 [expr {$x1-0.25}] [expr {$yt-0.15}] [expr {$x2+0.25}] [expr {$yt+0.15}]
     }
+}
+foreach {id y} $shields {
+    set x2 [lindex [lsort -real [lmap key [array names span $id,*] {lindex $span($key) 1}]] end]
+    rect metal1 [expr {$rx(VSS) - 0.16}] [expr {$y-0.1}] [expr {$x2 + 0.16}] [expr {$y+0.1}]
+    via 1 $rx(VSS) $y
+    extend riser,VSS $y
 }
 foreach t $tapmet {
     lassign $t net yt x1 x2
