@@ -6,16 +6,19 @@
 #
 # The core is a stack of rows, each with a wiring channel below it:
 #   unit array   11 rows of 4x4 um MIM units, dummy ring, met3 channels
-#   pair rows    four rows of MOS, PMOS facing down onto a met1 channel,
-#                NMOS facing up onto the same channel
+#   pair row 1   the CTA PMOS and the switches on the drains and group tops;
+#                PMOS face down, NMOS up, onto one met1 channel
 #   cap row      gate hold and auto-zero capacitors, met3 channel
+#   pair rows    2 to 4: drivers, as pair row 1
 # Each net has one track in each channel it touches; a net in more than one
 # channel, or a port, gets a met2 riser left or right of the stack. Every
-# terminal is strapped straight onto its track. Coordinates are in um.
+# terminal is strapped straight onto its track. The group tops and the CTA
+# gates instead drop on met4 straight into the CTA channel. Coordinates are
+# in um.
 
 # ---------------------------------------------------------------- sizes
-# Every W/L of the core. MOS: model w l nf; MIM: w l. The AMP finger width
-# is per finger (16 um in two fingers); big MIMs are one device each.
+# Every W/L of the core. MOS: model w l nf; MIM: w l. The AMP's w is per
+# finger (16 um in two fingers); big MIMs are one device each.
 array set size {
     min     {0.42 0.15 1}
     hold    {1.0  0.15 1}
@@ -189,9 +192,8 @@ set left  {VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
 # ---------------------------------------------------------------- tracks
 # Track rows of the CTA channel, from the PMOS side down; nets in one row
 # do not overlap. PMOS-only nets lie near the PMOS, NMOS-only nets near the
-# NMOS. The gate lies next to the PMOS between two VSS tracks; the diode's
-# gate line follows the drain, so it screens the diode's gate strap from its
-# drain strap; the group tops have an empty row each side.
+# NMOS. The gate lies next to the PMOS between two VSS tracks; the group
+# tops and the drains have an empty row on each side.
 set trackrows(p1) {
     {SRCA SRCB} VSS {GATEA GATEB} VSS S0B S1B AVB VTOP - {T0 T1} - {T2 T3} -
     {OUTA OUTB} - {AZDA AZDB} {ORSTA ORSTB} S0D S1D TRD AVD
@@ -295,13 +297,16 @@ proc mos_terms {dev yedge} {
     lassign $dev name model w l nf g s d row x
     set f [expr {[string match *nfet* $model] ? 1 : -1}]
     set m [mirror $x]
-    if {$nf == 2} {
-        # AMP: sources at +-(l+0.29), drain in the middle, gate bar below
+    if {$nf > 1} {
+        # AMP: stripes at a pitch l + 0.29, sources outside, gate bar below
         set p [expr {$l + 0.29}]
         set ys [expr {$yedge + 0.3}]
-        set yg [expr {$yedge - 0.32}]
-        return [list [list $s [expr {$x-$p}] $ys] [list $d $x $ys] \
-                     [list $s [expr {$x+$p}] $ys] [list $g [expr {$x-$m*1.4}] $yg]]
+        set terms {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            lappend terms [list [expr {$i % 2 ? $d : $s}] [expr {$x + ($i - $nf / 2) * $p}] $ys]
+        }
+        set xg [expr {$x - $m * ($nf / 2 * $p + 0.61)}]
+        return [lappend terms [list $g $xg [expr {$yedge - 0.32}]]]
     }
     set yc [expr {$yedge - $f * $w / 2.0}]
     set yg [expr {$yedge + $f * 0.56}]
@@ -444,8 +449,8 @@ proc pair_row {k y} {
     set segs {}
     foreach dev [lsort -real -index 9 $pdev] {
         lassign $dev name model w l nf g s d row x
-        set well [expr {$nf == 2 ? $s : "VDD"}]
-        set half [expr {$nf == 2 ? 1.7 : 1.0}]
+        set well [expr {$nf > 1 ? $s : "VDD"}]
+        set half [expr {$nf > 1 ? $nf / 2 * ($l + 0.29) + 0.91 : 1.0}]
         set x1 [expr {$x - $half}]; set x2 [expr {$x + $half}]
         if {[llength $segs] && [lindex $segs end 0] eq $well && $well eq "VDD"} {
             lset segs end 2 $x2
@@ -454,12 +459,15 @@ proc pair_row {k y} {
         }
         set yc [expr {$ypb + $w / 2.0}]
         place [master $model w $w l $l nf $nf guard 0 topc 0 botc 1] $name $x [expr {$yc - 0.18}]
-        if {$nf == 2} {
-            # gate bar joins both fingers; sources climb to the well tap
+        if {$nf > 1} {
+            # gate bar joins the fingers; sources climb to the well tap
             set m [mirror $x]
-            rect metal1 [expr {$x-$m*1.56}] [expr {$ypb-0.435}] [expr {$x+$m*0.625}] [expr {$ypb-0.205}]
             set p [expr {$l + 0.29}]
-            foreach sx [list [expr {$x-$p}] [expr {$x+$p}]] {
+            set e [expr {$nf / 2 * $p}]
+            rect metal1 [expr {$x-$m*($e+0.77)}] [expr {$ypb-0.435}] \
+                        [expr {$x+$m*($e-$p/2+0.23)}] [expr {$ypb-0.205}]
+            for {set i 0} {$i <= $nf} {incr i 2} {
+                set sx [expr {$x + ($i - $nf / 2) * $p}]
                 rect metal1 [expr {$sx-0.115}] [expr {$ypb+$w-0.1}] [expr {$sx+0.115}] $ysrc
             }
         } else {
