@@ -366,7 +366,7 @@ array set ty {}   ;# track y of a net in a channel: ty(id,net)
 array set tl {}   ;# track layer of a channel, 1 or 3
 set stubs {}      ;# id net x y kind width
 set tapmet {}     ;# net y x1 x2: met1 tap strips joined to a riser
-proc stub {id net x y kind {width 0.2}} {
+proc stub {id net x y kind {width 0.14}} {
     global stubs
     lappend stubs [list $id $net $x $y $kind $width]
 }
@@ -615,7 +615,7 @@ foreach key [array names ty] {
     lassign $span($key) x1 x2
     set yt $ty($key)
     if {$tl($id) == 1} {
-        rect metal1 [expr {$x1-0.16}] [expr {$yt-0.1}] [expr {$x2+0.16}] [expr {$yt+0.1}]
+        rect metal1 [expr {$x1-0.16}] [expr {$yt-0.07}] [expr {$x2+0.16}] [expr {$yt+0.07}]
     } else {
         rect metal3 [expr {$x1-0.25}] [expr {$yt-0.15}] [expr {$x2+0.25}] [expr {$yt+0.15}]
     }
