@@ -425,7 +425,7 @@ for {set c 1} {$c <= 8} {incr c} {
     set x [expr {$XMID + $PX * ($c - 4.5)}]
     foreach {rt rb} {4 1 9 5} {
         set net [lindex [unit_nets $rb $c] 0]
-        stub a$rb $net [expr {$x - 0.73}] [expr {$rowy($rt) + 1.7}] 4 0.6
+        stub a$rb $net [expr {$x - 0.73}] [expr {$rowy($rt) + 1.7}] 4 0.4
     }
 }
 set y [expr {$y + 3.65 - 2.2 - 1.5}]
