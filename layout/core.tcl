@@ -288,25 +288,25 @@ foreach {name m key g s d row slot} $cta {
 }
 foreach {name m key g s d row slot} $qarray { add_dev $name $m $key $g $s $d $row $slot }
 
-# Terminals of a MOS: net x y. PMOS face down (gate below), NMOS face up;
-# yedge is the channel edge that faces the wiring. The right half is the
-# mirror image of the left: source and drain, and the AMP's gate bar, swap.
+# Terminals of a MOS: net x y. A device faces its channel with the gate
+# (f = -1: channel below, f = 1: channel above); yedge is its channel-side
+# edge. The right half is the mirror image of the left: source and drain,
+# and the AMP's gate bar, swap.
 proc mirror {x} { global XMID; return [expr {$x > $XMID ? -1 : 1}] }
-proc mos_terms {dev yedge} {
+proc mos_terms {dev yedge f} {
     global ARM
     lassign $dev name model w l nf g s d row x
-    set f [expr {[string match *nfet* $model] ? 1 : -1}]
     set m [mirror $x]
     if {$nf > 1} {
-        # AMP: stripes at a pitch l + 0.29, sources outside, gate bar below
+        # AMP: stripes at a pitch l + 0.29, sources outside, gate bar outside
         set p [expr {$l + 0.29}]
-        set ys [expr {$yedge + 0.3}]
+        set ys [expr {$yedge - $f * 0.3}]
         set terms {}
         for {set i 0} {$i <= $nf} {incr i} {
             lappend terms [list [expr {$i % 2 ? $d : $s}] [expr {$x + ($i - $nf / 2) * $p}] $ys]
         }
         set xg [expr {$x - $m * ($nf / 2 * $p + 0.61)}]
-        return [lappend terms [list $g $xg [expr {$yedge - 0.32}]]]
+        return [lappend terms [list $g $xg [expr {$yedge + $f * 0.32}]]]
     }
     set yc [expr {$yedge - $f * $w / 2.0}]
     set yg [expr {$yedge + $f * 0.56}]
@@ -429,26 +429,42 @@ for {set c 1} {$c <= 8} {incr c} {
     }
 }
 set y [expr {$y + 3.65 - 2.2 - 1.5}]
+set nmos_above {}
 
-# ---- pair row k from y down; returns the y below it
-proc pair_row {k y} {
-    global devs chan tapmet ARM
-    set pdev {}; set ndev {}
-    foreach dev $devs {
-        if {[lindex $dev 8] != $k} continue
-        if {[string match *nfet* [lindex $dev 1]]} { lappend ndev $dev } else { lappend pdev $dev }
-    }
-    set wp 0; set wn 0
-    foreach dev $pdev { set wp [expr {max($wp, [lindex $dev 2])}] }
-    foreach dev $ndev { set wn [expr {max($wn, [lindex $dev 2])}] }
-    # PMOS: channel bottom edge ypb; well taps above (source well taps at
-    # y, VDD taps 0.9 um higher so their straps pass over a source well)
-    set ysrc $y
-    set yvdd [expr {$y + 0.9}]
-    set ypb [expr {$y - 0.55 - $wp}]
+# ---- one half of a pair row: its devices face the channel from yedge
+# (f = -1 from above, f = 1 from below); wells and taps lie beyond them
+proc half_row {k devs f yedge} {
+    global ARM tapmet
+    set wmax 0
+    foreach dev $devs { set wmax [expr {max($wmax, [lindex $dev 2])}] }
+    set pmos [string match *pfet* [lindex $devs 0 1]]
     set segs {}
-    foreach dev [lsort -real -index 9 $pdev] {
+    foreach dev [lsort -real -index 9 $devs] {
         lassign $dev name model w l nf g s d row x
+        set yc [expr {$yedge - $f * $w / 2.0}]
+        set off [expr {($pmos ? 0.18 : 0.155) * ($f < 0 ? 1 : -1)}]
+        set contacts [expr {$f < 0 ? "topc 0 botc 1" : "topc 1 botc 0"}]
+        place [master $model w $w l $l nf $nf guard 0 {*}$contacts] $name $x [expr {$yc - $off}]
+        if {$nf > 1} {
+            # gate bar joins the fingers; sources run out to the well tap
+            set m [mirror $x]
+            set p [expr {$l + 0.29}]
+            set e [expr {$nf / 2 * $p}]
+            rect metal1 [expr {$x-$m*($e+0.77)}] [expr {$yedge+$f*0.205}] \
+                        [expr {$x+$m*($e-$p/2+0.23)}] [expr {$yedge+$f*0.435}]
+            for {set i 0} {$i <= $nf} {incr i 2} {
+                set sx [expr {$x + ($i - $nf / 2) * $p}]
+                rect metal1 [expr {$sx-0.115}] [expr {$yedge-$f*($w-0.1)}] \
+                            [expr {$sx+0.115}] [expr {$yedge-$f*($wmax+0.55)}]
+            }
+        } else {
+            set sd [expr {$l / 2.0 + 0.145}]
+            rect metal1 [expr {$x-$ARM}] [expr {$yc-0.16}] [expr {$x-$sd}] [expr {$yc+0.16}]
+            rect metal1 [expr {$x+$sd}] [expr {$yc-0.16}] [expr {$x+$ARM}] [expr {$yc+0.16}]
+            rect metal1 [expr {$x-0.16}] [expr {$yedge+$f*0.2}] [expr {$x+0.16}] [expr {$yedge+$f*0.72}]
+        }
+        foreach t [mos_terms $dev $yedge $f] { stub p$k {*}$t 1 }
+        # well segments: runs of PMOS on the same well net
         set well [expr {$nf > 1 ? $s : "VDD"}]
         set half [expr {$nf > 1 ? $nf / 2 * ($l + 0.29) + 0.91 : 1.0}]
         set x1 [expr {$x - $half}]; set x2 [expr {$x + $half}]
@@ -457,54 +473,47 @@ proc pair_row {k y} {
         } else {
             lappend segs [list $well $x1 $x2]
         }
-        set yc [expr {$ypb + $w / 2.0}]
-        place [master $model w $w l $l nf $nf guard 0 topc 0 botc 1] $name $x [expr {$yc - 0.18}]
-        if {$nf > 1} {
-            # gate bar joins the fingers; sources climb to the well tap
-            set m [mirror $x]
-            set p [expr {$l + 0.29}]
-            set e [expr {$nf / 2 * $p}]
-            rect metal1 [expr {$x-$m*($e+0.77)}] [expr {$ypb-0.435}] \
-                        [expr {$x+$m*($e-$p/2+0.23)}] [expr {$ypb-0.205}]
-            for {set i 0} {$i <= $nf} {incr i 2} {
-                set sx [expr {$x + ($i - $nf / 2) * $p}]
-                rect metal1 [expr {$sx-0.115}] [expr {$ypb+$w-0.1}] [expr {$sx+0.115}] $ysrc
-            }
-        } else {
-            set sd [expr {$l / 2.0 + 0.145}]
-            rect metal1 [expr {$x-$ARM}] [expr {$yc-0.16}] [expr {$x-$sd}] [expr {$yc+0.16}]
-            rect metal1 [expr {$x+$sd}] [expr {$yc-0.16}] [expr {$x+$ARM}] [expr {$yc+0.16}]
-            rect metal1 [expr {$x-0.16}] [expr {$ypb-0.2}] [expr {$x+0.16}] [expr {$ypb-0.72}]
+    }
+    if {$pmos} {
+        # source well taps next to the devices, VDD taps beyond, so their
+        # straps pass a source well
+        set ysrc [expr {$yedge - $f * ($wmax + 0.55)}]
+        set yvdd [expr {$ysrc - $f * 0.9}]
+        foreach seg $segs {
+            lassign $seg well x1 x2
+            set yt [expr {$well eq "VDD" ? $yvdd : $ysrc}]
+            rect nwell $x1 [expr {$yedge + $f * 0.6}] $x2 [expr {$yt - $f * 0.45}]
+            tap n [expr {$x1 + 0.3}] $yt [expr {$x2 - 0.3}]
+            if {$well eq "VDD"} { lappend tapmet [list VDD $yt [expr {$x1 + 0.37}] [expr {$x2 - 0.37}]] }
         }
-        foreach t [mos_terms $dev $ypb] { stub p$k {*}$t 1 }
+        return [expr {$yvdd - $f * 0.7}]
     }
-    foreach seg $segs {
-        lassign $seg well x1 x2
-        set yt [expr {$well eq "VDD" ? $yvdd : $ysrc}]
-        rect nwell $x1 [expr {$ypb - 0.6}] $x2 [expr {$yt + 0.45}]
-        tap n [expr {$x1 + 0.3}] $yt [expr {$x2 - 0.3}]
-        if {$well eq "VDD"} { lappend tapmet [list VDD $yt [expr {$x1 + 0.37}] [expr {$x2 - 0.37}]] }
-    }
-    set last [tracks p$k [expr {$ypb - 1.05}] 0.5 1]
-    # NMOS: channel top edge ynt; substrate tap below
-    set ynt [expr {$last - 1.05}]
-    foreach dev $ndev {
-        lassign $dev name model w l nf g s d row x
-        set yc [expr {$ynt - $w / 2.0}]
-        place [master $model w $w l $l nf $nf guard 0 topc 1 botc 0] $name $x [expr {$yc + 0.155}]
-        set sd [expr {$l / 2.0 + 0.145}]
-        rect metal1 [expr {$x-$ARM}] [expr {$yc-0.16}] [expr {$x-$sd}] [expr {$yc+0.16}]
-        rect metal1 [expr {$x+$sd}] [expr {$yc-0.16}] [expr {$x+$ARM}] [expr {$yc+0.16}]
-        rect metal1 [expr {$x-0.16}] [expr {$ynt+0.2}] [expr {$x+0.16}] [expr {$ynt+0.72}]
-        foreach t [mos_terms $dev $ynt] { stub p$k {*}$t 1 }
-    }
-    puts [format "pair row %d: PMOS edge %.2f, NMOS edge %.2f" $k $ypb $ynt]
-    set yvss [expr {$ynt - $wn - 0.6}]
-    set xs [lsort -real [lmap dev $ndev {lindex $dev 9}]]
+    set yvss [expr {$yedge - $f * ($wmax + 0.6)}]
+    set xs [lsort -real [lmap dev $devs {lindex $dev 9}]]
     set x1 [expr {[lindex $xs 0] - 1.0}]; set x2 [expr {[lindex $xs end] + 1.0}]
     tap p $x1 $yvss $x2
     lappend tapmet [list VSS $yvss [expr {$x1 + 0.07}] [expr {$x2 - 0.07}]]
-    return [expr {$yvss - 1.0}]
+    return [expr {$yvss - $f * 0.5}]
+}
+
+# ---- pair row k from its top y down; returns its bottom. PMOS above and
+# NMOS below, but NMOS above in the rows listed in nmos_above
+proc pair_row {k y} {
+    global devs nmos_above
+    set upper {}; set lower {}
+    set up [expr {$k in $nmos_above ? "*nfet*" : "*pfet*"}]
+    foreach dev $devs {
+        if {[lindex $dev 8] != $k} continue
+        if {[string match $up [lindex $dev 1]]} { lappend upper $dev } else { lappend lower $dev }
+    }
+    set wu 0
+    foreach dev $upper { set wu [expr {max($wu, [lindex $dev 2])}] }
+    set edge [expr {$up eq "*pfet*" ? $y - 2.15 - $wu : $y - 1.1 - $wu}]
+    half_row $k $upper -1 $edge
+    set last [tracks p$k [expr {$edge - 1.05}] 0.5 1]
+    set bottom [half_row $k $lower 1 [expr {$last - 1.05}]]
+    puts [format "pair row %d: upper edge %.2f, lower edge %.2f" $k $edge [expr {$last - 1.05}]]
+    return $bottom
 }
 
 # ---- cap row: gate hold and auto-zero capacitors, each under its CTA; the
@@ -537,9 +546,9 @@ proc cap_row {y} {
     return [expr {$last - 1.5}]
 }
 
-set y [pair_row 1 $y]
+set y [pair_row 1 [expr {$y + 1.5}]]
 set y [cap_row [expr {$y - 0.5}]]
-for {set k 2} {$k <= 4} {incr k} { set y [pair_row $k [expr {$y - 1.8}]] }
+for {set k 2} {$k <= 4} {incr k} { set y [pair_row $k [expr {$y - 0.5}]] }
 
 # ---- risers: met2 columns left and right of the stack
 set xl [expr {$X0 - 3.0}]
