@@ -7,9 +7,9 @@
 # The core is a stack of rows, each with a wiring channel below it:
 #   unit array   11 rows of 4x4 um MIM units, dummy ring, met3 channels
 #   pair row 1   the CTA PMOS and the switches on the drains and group tops;
-#                PMOS face down, NMOS up, onto one met1 channel
+#                NMOS face down, PMOS up, onto one met1 channel
 #   cap row      gate hold and auto-zero capacitors, met3 channel
-#   pair rows    2 to 4: drivers, as pair row 1
+#   pair rows    2 to 4: drivers, PMOS above and NMOS below
 # Each net has one track in each channel it touches; a net in more than one
 # channel, or a port, gets a met2 riser left or right of the stack. Every
 # terminal is strapped straight onto its track. The group tops and the CTA
@@ -190,13 +190,13 @@ set left  {VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
            OFFSET4_ROW0 OFFSET3_ROW0 TRST TRD VTOP AVB AVD S0B S0D VDD}
 
 # ---------------------------------------------------------------- tracks
-# Track rows of the CTA channel, from the PMOS side down; nets in one row
-# do not overlap. PMOS-only nets lie near the PMOS, NMOS-only nets near the
-# NMOS. The gate lies next to the PMOS between two VSS tracks; the group
-# tops and the drains have an empty row on each side.
+# Track rows of the CTA channel, from the upper half (NMOS) down; nets in
+# one row do not overlap. NMOS-only nets lie near the NMOS, PMOS-only nets
+# near the PMOS. The gate lies next to the PMOS between two VSS tracks; the
+# group tops and the drains have an empty row on each side.
 set trackrows(p1) {
-    {SRCA SRCB} VSS {GATEA GATEB} VSS S0B S1B AVB VTOP - {T0 T1} - {T2 T3} -
-    {OUTA OUTB} - {AZDA AZDB} {ORSTA ORSTB} S0D S1D TRD AVD
+    AVD TRD S1D S0D {ORSTA ORSTB} {AZDA AZDB} - {OUTA OUTB} - {T2 T3} - {T0 T1}
+    - VTOP AVB S1B S0B VSS {GATEA GATEB} VSS {SRCA SRCB}
 }
 
 # ---------------------------------------------------------------- geometry
@@ -429,7 +429,7 @@ for {set c 1} {$c <= 8} {incr c} {
     }
 }
 set y [expr {$y + 3.65 - 2.2 - 1.5}]
-set nmos_above {}
+set nmos_above {1}
 
 # ---- one half of a pair row: its devices face the channel from yedge
 # (f = -1 from above, f = 1 from below); wells and taps lie beyond them
@@ -579,6 +579,7 @@ foreach s $stubs {
     if {[dict exists $drops $net] && abs([dict get $drops $net] - $x) < 0.01} {
         # a terminal on the drop's line takes the drop itself
         via 1 $x $y; via 2 $x $y; via 3 $x $y
+        extend drop,$net $y
     } elseif {$kind == 1} {
         via 1 $x $y
         rect metal2 [expr {$x-$h}] $y [expr {$x+$h}] $yt
@@ -593,7 +594,10 @@ foreach {net x} $drops {
     set yt $ty(p1,$net)
     set y0 [expr {[string match T* $net] ? $ty(a1,$net) : $gatey($net)}]
     if {[string match T* $net]} { via 3 $x $y0; extend a1,$net $x }
-    rect metal4 [expr {$x-0.15}] $y0 [expr {$x+0.15}] $yt
+    extend drop,$net $y0
+    extend drop,$net $yt
+    lassign $span(drop,$net) y1 y2
+    rect metal4 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
     via 3 $x $yt; via 2 $x $yt; via 1 $x $yt
     extend p1,$net $x
 }
