@@ -22,7 +22,7 @@
 array set size {
     min     {0.42 0.15 1}
     hold    {1.0  0.15 1}
-    diode   {0.42 0.5  1}
+    diode   {0.42 2    1}
     amp     {8    0.5  2}
     bot4p   {0.5  0.15 1}
     avgn    {1.0  0.15 1}
@@ -202,7 +202,7 @@ set trackrows(p1) {
 # ---------------------------------------------------------------- geometry
 set PX     7.2        ;# unit column pitch: 1.34 um from a MIM to other met3
 set SLOT   3.6        ;# MOS slot pitch
-set ARM    0.6        ;# source and drain strap offset
+set ARM    0.6        ;# source and drain strap offset, at least
 set RPITCH 0.8        ;# riser pitch
 set X0     0.0        ;# slot 0
 set XMID   [expr {$X0 + 11 * $SLOT}]        ;# centre of the stack
@@ -293,8 +293,8 @@ foreach {name m key g s d row slot} $qarray { add_dev $name $m $key $g $s $d $ro
 # edge. The right half is the mirror image of the left: source and drain,
 # and the AMP's gate bar, swap.
 proc mirror {x} { global XMID; return [expr {$x > $XMID ? -1 : 1}] }
+proc arm {l} { global ARM; return [expr {max($ARM, $l / 2.0 + 0.145)}] }
 proc mos_terms {dev yedge f} {
-    global ARM
     lassign $dev name model w l nf g s d row x
     set m [mirror $x]
     if {$nf > 1} {
@@ -310,7 +310,8 @@ proc mos_terms {dev yedge f} {
     }
     set yc [expr {$yedge - $f * $w / 2.0}]
     set yg [expr {$yedge + $f * 0.56}]
-    return [list [list $s [expr {$x-$m*$ARM}] $yc] [list $d [expr {$x+$m*$ARM}] $yc] \
+    set a [arm $l]
+    return [list [list $s [expr {$x-$m*$a}] $yc] [list $d [expr {$x+$m*$a}] $yc] \
                  [list $g $x $yg]]
 }
 
@@ -341,9 +342,16 @@ foreach n {VSS CAZA CAZB} { chan_add c $n }
 
 # drops: net x; group tops from a1, gates from their hold capacitor up
 # through the diode switch's drain
+proc diode_drain {side} {
+    global devs
+    foreach dev $devs {
+        lassign $dev name model w l nf g s d row x
+        if {$name eq "MDIODE_$side"} { return [expr {$x + [mirror $x] * [arm $l]}] }
+    }
+}
 set drops [list T0 [expr {$XMID - 3 * $PX}] T2 [expr {$XMID - $PX}] \
                 T3 [expr {$XMID + $PX}]     T1 [expr {$XMID + 3 * $PX}] \
-                GATEA [expr {$XMID - 19.2}] GATEB [expr {$XMID + 19.2}]]
+                GATEA [diode_drain A] GATEB [diode_drain B]]
 
 set risers {}
 foreach id [array names chan] {
@@ -434,7 +442,7 @@ set nmos_above {1}
 # ---- one half of a pair row: its devices face the channel from yedge
 # (f = -1 from above, f = 1 from below); wells and taps lie beyond them
 proc half_row {k devs f yedge} {
-    global ARM tapmet
+    global tapmet
     set wmax 0
     foreach dev $devs { set wmax [expr {max($wmax, [lindex $dev 2])}] }
     set pmos [string match *pfet* [lindex $devs 0 1]]
@@ -459,8 +467,9 @@ proc half_row {k devs f yedge} {
             }
         } else {
             set sd [expr {$l / 2.0 + 0.145}]
-            rect metal1 [expr {$x-$ARM}] [expr {$yc-0.16}] [expr {$x-$sd}] [expr {$yc+0.16}]
-            rect metal1 [expr {$x+$sd}] [expr {$yc-0.16}] [expr {$x+$ARM}] [expr {$yc+0.16}]
+            set a [arm $l]
+            rect metal1 [expr {$x-$a}] [expr {$yc-0.16}] [expr {$x-$sd}] [expr {$yc+0.16}]
+            rect metal1 [expr {$x+$sd}] [expr {$yc-0.16}] [expr {$x+$a}] [expr {$yc+0.16}]
             rect metal1 [expr {$x-0.16}] [expr {$yedge+$f*0.2}] [expr {$x+0.16}] [expr {$yedge+$f*0.72}]
         }
         foreach t [mos_terms $dev $yedge $f] { stub p$k {*}$t 1 }
