@@ -195,7 +195,7 @@ set left  {VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
 # near the PMOS. The gate lies next to the PMOS between two VSS tracks; the
 # group tops and the drains have an empty row on each side.
 set trackrows(p1) {
-    AVD TRD S1D S0D {ORSTA ORSTB} {AZDA AZDB} - {OUTA OUTB} - {T2 T3} - {T0 T1}
+    AVD TRD S1D S0D {ORSTA ORSTB} {AZDA AZDB} - {OUTA OUTB} - {T2 T3} {T0 T1}
     - VTOP AVB S1B S0B VSS {GATEA GATEB} VSS {SRCA SRCB}
 }
 
@@ -519,7 +519,7 @@ proc pair_row {k y} {
     foreach dev $upper { set wu [expr {max($wu, [lindex $dev 2])}] }
     set edge [expr {$up eq "*pfet*" ? $y - 2.15 - $wu : $y - 1.1 - $wu}]
     half_row $k $upper -1 $edge
-    set last [tracks p$k [expr {$edge - 1.05}] 0.5 1]
+    set last [tracks p$k [expr {$edge - 1.05}] 0.4 1]
     set bottom [half_row $k $lower 1 [expr {$last - 1.05}]]
     puts [format "pair row %d: upper edge %.2f, lower edge %.2f" $k $edge [expr {$last - 1.05}]]
     return $bottom
