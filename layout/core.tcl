@@ -418,7 +418,7 @@ for {set r 10} {$r >= 0} {incr r -1} {
         stub a$r $bnet [expr {$x + 2.67}] [expr {$y - 2.0}] 4 0.4
         if {$tnet eq "VSS"} { stub a$r VSS [expr {$x - 0.73}] [expr {$y - 1.6}] 4 0.4 }
     }
-    set last [tracks a$r [expr {$y - 3.65}] 0.8 3]
+    set last [tracks a$r [expr {$y - 3.65}] 0.7 3]
     set y [expr {$last - 3.65}]
 }
 # column lanes: one met4 line down each active column, onto its top track;
