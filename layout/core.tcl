@@ -37,10 +37,11 @@ set NL sky130_fd_pr__nfet_01v8_lvt
 set PL sky130_fd_pr__pfet_01v8_lvt
 
 # ---------------------------------------------------------------- devices
-# name model size gate source drain row slot. Row k is pair row k; PMOS sit
-# in its upper half, NMOS in its lower half, at 3.6 um a slot. One CTA is
-# written once; CTA B is CTA A mirrored (PMOS slot 22 - s, NMOS 21 - s, row
-# 2 -> 3).
+# name model size gate source drain row slot. Row k is pair row k, a slot
+# 3.6 um; an NMOS sits half a slot right of the PMOS of its slot. One CTA
+# is written once; CTA B is CTA A mirrored (PMOS slot 22 - s, NMOS 21 - s,
+# row 2 -> 3). Row 1 keeps slots 5, 9, 13 and 17 of its PMOS free for the
+# group-top drops, and NMOS slots 6 and 15 free under the CTA PMOS.
 set cta {
     MAZ1P   P  min  AZ      VDD     AZB_    2  0
     MAZ1N   N  min  AZ      VSS     AZB_    2  0
@@ -193,7 +194,7 @@ set left  {VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
 # Track rows of the CTA channel, from the upper half (NMOS) down; nets in
 # one row do not overlap. NMOS-only nets lie near the NMOS, PMOS-only nets
 # near the PMOS. The gate lies next to the PMOS between two VSS tracks; the
-# group tops and the drains have an empty row on each side.
+# drains and the two group-top rows have an empty row on each side.
 set trackrows(p1) {
     AVD TRD S1D S0D {ORSTA ORSTB} {AZDA AZDB} - {OUTA OUTB} - {T2 T3} {T0 T1}
     - VTOP AVB S1B S0B VSS {GATEA GATEB} VSS {SRCA SRCB}
