@@ -437,7 +437,7 @@ for {set c 1} {$c <= 8} {incr c} {
         stub a$rb $net [expr {$x - 0.73}] [expr {$rowy($rt) + 1.7}] 4 0.4
     }
 }
-set y [expr {$y + 3.65 - 2.2 - 1.5}]
+set y [expr {$y + 3.65 - 0.5}]
 set nmos_above {1}
 
 # ---- one half of a pair row: its devices face the channel from yedge
@@ -556,7 +556,8 @@ proc cap_row {y} {
     return [expr {$last - 1.5}]
 }
 
-set y [pair_row 1 [expr {$y + 1.5}]]
+# pair row 1 tucks under the last array channel: its top metal is met1
+set y [pair_row 1 $y]
 set y [cap_row [expr {$y - 0.5}]]
 for {set k 2} {$k <= 4} {incr k} { set y [pair_row $k [expr {$y - 0.5}]] }
 
