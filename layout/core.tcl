@@ -196,8 +196,9 @@ set left  {VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
 # near the PMOS. The gate lies next to the PMOS between two VSS tracks; the
 # drains and the two group-top rows have an empty row on each side.
 set trackrows(p1) {
-    AVD TRD S1D S0D {ORSTA ORSTB} {AZDA AZDB} - {OUTA OUTB} - {T2 T3} {T0 T1}
-    - VTOP AVB S1B S0B VSS {GATEA GATEB} VSS {SRCA SRCB}
+    AVD TRD S1D S0D {ORSTA ORSTB} {AZNA AZNB} {AZDA AZDB}
+    - {OUTA OUTB} - {T2 T3} {T0 T1} -
+    VTOP AVB S1B S0B VSS {GATEA GATEB} VSS {SRCA SRCB}
 }
 
 # ---------------------------------------------------------------- geometry
