@@ -195,6 +195,7 @@ set left  {VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
 # one row do not overlap. NMOS-only nets lie near the NMOS, PMOS-only nets
 # near the PMOS. The gate lies next to the PMOS between two VSS tracks; the
 # drains and the two group-top rows have an empty row on each side.
+set nmos_above {1}   ;# pair rows with their NMOS above the channel
 set trackrows(p1) {
     AVD TRD S1D S0D {ORSTA ORSTB} {AZNA AZNB} {AZDA AZDB}
     - {OUTA OUTB} - {T2 T3} {T0 T1} -
@@ -439,7 +440,6 @@ for {set c 1} {$c <= 8} {incr c} {
     }
 }
 set y [expr {$y + 3.65 - 0.5}]
-set nmos_above {1}
 
 # ---- one half of a pair row: its devices face the channel from yedge
 # (f = -1 from above, f = 1 from below); wells and taps lie beyond them
@@ -530,10 +530,9 @@ proc pair_row {k y} {
 # ---- cap row: gate hold and auto-zero capacitors, each under its CTA; the
 # gate holds meet in the middle, under their PMOS, with the gate drops
 proc cap_row {y} {
-    global size X0 XEND gatey
+    global size XMID gatey
     lassign $size(ch) hw hl
     lassign $size(caz) zw zl
-    global XMID
     set gap 1.8
     set h [expr {$XMID - $gap / 2 - 0.93 - $hw / 2.0}]
     set z [expr {$h - $hw / 2.0 - $gap - 1.86 - $zw / 2.0}]
