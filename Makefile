@@ -13,14 +13,14 @@ JOBS     ?= $(shell nproc)
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl synth trim plots column crossed test unit rtl-test signoff pending clean
+.PHONY: all build rtl synth layout layout-png trim plots column crossed test unit rtl-test signoff pending clean
 
 # ---------------------------------------------------------------- main job
 # Builds everything, then converts the column at the typical corner.
 
 all: build column
 
-build: rtl synth $(TRIM)
+build: rtl synth layout $(TRIM)
 
 column: rtl
 	@echo "column: converting four strips at tt, one simulation (several minutes)"
@@ -45,6 +45,25 @@ SYNTH   = read_slang rtl/mbaquad_sequencer.sv; synth -top mbaquad_sequencer; che
 build/rtl/sequencer_synth.txt: rtl/mbaquad_sequencer.sv
 	@mkdir -p $(dir $@)
 	yosys -q -p '$(SYNTH)'
+
+# ---------------------------------------------------------------- layout
+# The drawn core, from the kit's device generators, into build/layout.
+
+MAGIC     = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    = build/layout/core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl
+	@mkdir -p $(dir $@)
+	$(MAGIC) layout/core.tcl > build/layout/core.log 2>&1 || (tail -20 build/layout/core.log; false)
+	@tail -1 build/layout/core.log
+
+# Redraws the picture of the core in doc/ (needs the klayout module).
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-png: $(LAYOUT)
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(LAYOUT) doc/core_layout.png --width 500
 
 # ---------------------------------------------------------------- trim
 # build/trim is regenerated from the trim bench at each corner; make trim
@@ -83,6 +102,7 @@ rtl-test: rtl
 	bash tests/rtl/run.sh
 
 signoff: build
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 pending:

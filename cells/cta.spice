@@ -12,8 +12,10 @@
 * 20 fF, well = source) makes the gate follow the source by
 * Cgg/(C_H+Cgg), which widens the subthreshold tail and bends the
 * transfer; 2 units lost 0.1 of gain.
-* The n-well junction is drawn as XDWELL; it costs no gain, since the
-* source returns to its auto-zero level. C_H and C_AZ match nothing, so
+* The n-well junction is not a device here: Magic extracts the drawn well
+* as capacitance from SRC to VSS and no diode, so LVS has nothing to match
+* a schematic diode with. Its capacitance costs no gain, since the source
+* returns to its auto-zero level. C_H and C_AZ match nothing, so
 * each is one large MIM device (C_S and the kick stay unit instances).
 *
 * Kick: the subthreshold tail forgets the source's starting level only a
@@ -93,7 +95,6 @@ XCS15    SRC  COL  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * ------------------------------------------------------------ amplifier
 * Own n-well tied to the source: SRC rises to VREFH + 0.45 V.
 XMAMP    OUT  GATE  SRC   SRC  sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 16/0.5: weak inversion at 0.1 uA, DIBL 0.007
-XDWELL   VSS  SRC  sky130_fd_pr__model__parasitic__diode_pd2nw area=48 perim=28 $ its n-well, 8 um x 6 um
 XMHOLD   SRC  AZR   VREFH VDD  sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 kOhm: C_S settles in 5 ns
 
 * ------------------------------------------------------------ kick
