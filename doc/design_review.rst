@@ -49,8 +49,8 @@ pending list of the sign-off configuration.
      - MIM hold capacitor from the gate to VSS and a long-channel diode
        switch. The hold is 20 units, not 2: the gate-to-well capacitance
        (well on the source) cost 0.1 of gain with 2 units.
-     - cta_gain at every corner; the cta bench prints the gate drift over a
-       transfer (under 1 mV at ff_hot).
+     - cta_gain at every corner; gate_drift holds the gate's change over a
+       transfer within 1 mV at every corner.
    * - DR-3
      - The auto-zero current was undefined; a 0.5 LSB dark-end target forced
        a pedestal of 66 to 102 codes and clipped the 0.34 V fit strip at 255.
@@ -60,10 +60,9 @@ pending list of the sign-off configuration.
        every transfer past the bend, and its charge is removed exactly by 6
        units of B4 and B3 per group held at VREFH until the row's transfer;
        the residual pedestal is 0.5 to 3 SAR steps.
-     - The cta bench prints the pedestal in SAR steps, six transfer points
-       and the bend against the line through the fit points; the column
-       bench prints every strip's codes (1 to 254 for the fit strips and the
-       main pattern).
+     - pedestal holds it within 3 SAR steps at every corner; dark_end holds
+       the fitted code at zero signal at 1 or more. The six transfer points,
+       the bend and every strip's codes are printed, not judged.
    * - DR-4
      - A model of one gain, unit weights, comparator offset and ramp slope
        missed the main pattern by 14 to 21 LSB (pedestal), 1 to 3 LSB (bend),
@@ -79,15 +78,16 @@ pending list of the sign-off configuration.
      - medium
      - VTH precharged to VSS; 2 units of C_K step from VSS to VREFH and 29
        from VREFL to VREFH.
-     - The column bench prints the dark and over-range codes at every corner.
+     - over_range and over_range_right hold both over-range codes at 255;
+       the dark codes are printed, not judged.
    * - DR-6
      - A soft pixel reset followed the rippled supply and moved codes by 1.1
        to 1.8 LSB at ss_cold.
      - high
      - Hard reset to VREFH through a PMOS.
      - The ripple bench at every corner, with the integration-start reset
-       inside the rippled run and the ripple edges on and 50 ns off the
-       clock edges.
+       inside the rippled run and the ripple edges on the clock edges, a
+       quarter clock off, and about 2 ns after each strobe (C-3).
    * - DR-7
      - A group select leading the auto-zero release by 50 ps pulled the CTA
        gate low and every code read 255.
@@ -95,15 +95,17 @@ pending list of the sign-off configuration.
      - Auto-zero opens on the falling edge before the transfer; the group
        select closes on the next rising edge.
      - Sequencer assertion (auto-zero and a group select never on together)
-       and the cta bench's gain with the select advanced by 1 ns.
+       and advanced_select (the gain with the select 1 ns ahead moves by at
+       most 1%).
    * - DR-8
      - The single-slope span was set from the sink alone; extracted array
        and VTH parasitics made VTH move 4 to 12% more than one SAR step.
      - medium
      - C_K and C_R from the array's unit cell, dummy loads on VTH, and a trim
        bench on core, vth and sink together.
-     - The trim bench's span over step within 3% at each corner; all eight
-       single-slope codes in the dnl bench (not built yet, pending).
+     - The trim bench's span over step, printed by make trim, not judged
+       (0.98 to 1.02 in the committed table); all eight single-slope codes
+       in the dnl bench (not built yet, pending).
    * - DR-9
      - The committed trim table was never checked.
      - medium
@@ -116,15 +118,15 @@ pending list of the sign-off configuration.
      - medium
      - core is the listed leaf block, its schematic made of core, cta and
        qarray; once drawn it gets a configuration of kind analog.
-     - The core configuration's drc, lvs and pex items and a layout fault
-       (layout not drawn yet, pending).
+     - The core configuration's drc, lvs and pex items and the layout fault
+       unit_bottom_slip, caught by lvs.
    * - DR-11
      - The 1.7 gain floor leaves about 41 fF for extracted drain load at
        ff_hot; wiring spread by common centroid gives 1.68 to 1.81.
      - medium
      - CTA beside its groups; each group top's wiring under 20 fF; design
        target 1.75.
-     - cta_gain on the core (later extracted) at ff_hot.
+     - cta_gain_drawn on the extracted core at tt, ss_cold and ff_hot.
    * - DR-12
      - The CPU budget counted no runs and the timing table summed wrongly.
      - medium
@@ -162,3 +164,119 @@ pending list of the sign-off configuration.
        discharged to VSS whenever neither side is selected.
      - The column report's shared fit and its test with a constant offset on
        one quadrant.
+
+3. Review of the first column
+=============================
+
+The first transistor-level column was reviewed as a designer would at a
+design review: its netlists, benches and design notes were read, and
+single-strip probe decks were run at tt and ss_cold with the project's own
+cells. The table below gives each case with its fix and the test or run
+that covers it. A figure named "printed, not judged" is printed by its
+bench and held by no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C-1
+     - Each strobe kicked both comparator inputs in common mode and the two
+       paths recovered at different speeds, so the supply moved the
+       threshold by 3.6 mV for 50 mV at ss_cold (supply_ripple 2 LSB).
+     - high
+     - VTH_PATH_FIX
+     - supply_ripple at every corner; the threshold bench prints the
+       threshold at the corner's supply and 50 mV above it (printed, not
+       judged).
+   * - C-2
+     - The averaging gates sat in the array-top path only, so their mismatch
+       was a left-right offset.
+     - medium
+     - The replica of C-1 carries averaging gates in series on the VTH side.
+     - quadrant_error_mismatch; left_right_offset_lsb (printed, not judged).
+   * - C-3
+     - The ripple bench never moved its edges off the clock edges.
+     - medium
+     - Cases with the edges on the clock edges, a quarter clock off, and one
+       edge about 2 ns after each strobe, each after a rippled
+       integration start; the clean run's supply is printed.
+     - The ripple bench (supply_ripple).
+   * - C-4
+     - The gain was read on the joined top, averaged over four transfers,
+       and fell to about 1.67 at ff_hot with the plan's wire estimates.
+     - high
+     - The gain is read at each group top before averaging, one value for
+       each CTA and row, with the two columns at different levels; the
+       per-net budget of the drawn core was taken from a probe with wire
+       estimates (1.70 at ff_hot with them).
+     - cta_gain (four values a corner) and cta_gain_drawn on the extracted
+       core at tt, ss_cold and ff_hot.
+   * - C-5
+     - Group tops and CTA drains dipped to -0.32 V at every transfer.
+     - high
+     - Both row offset lines come from the sequencer, B3 at row clock 8 and
+       B4 at row clock 11. The drain left floating after the transfer still
+       falls to about -0.17 V (design notes 1.18), which stays open.
+     - group_top_dip and drain_dip (at least -100 mV over a transfer, every
+       corner); dip_floating_mv printed, not judged.
+   * - C-6
+     - A delay line of long NMOS timed the B4 step and moved with the
+       corner.
+     - medium
+     - The delay line and the row latches left the core; the sequencer
+       times both offset steps on clock edges.
+     - The sequencer test checks the offset lines; the cta bench at the
+       crossed corners (design notes, section 5).
+   * - C-7
+     - The dark end was clipped: the fitted code at zero signal was -6
+       at tt and about -15 at ss_cold.
+     - medium
+     - DARK_END_FIX
+     - dark_end (fitted code at zero signal at least 1, every corner).
+   * - C-8
+     - The cta bench drove the columns from an ideal source, read the gate
+       drift outside a transfer, and could not see a row's charge loss.
+     - medium
+     - The core is fed from the pixel cells and row drivers, the gain is
+       printed for each CTA and row, and the drift is read over a transfer.
+     - cta_gain, gate_drift; the planted fault group_select_slip.
+   * - C-9
+     - The noise estimate left out the sampled kT/C terms and the
+       comparator.
+     - low
+     - The top reset, VTH precharge and auto-zero terms and the
+       comparator's .noise in its integration phase are added in quadrature,
+       each printed.
+     - noise_stretch (stretch, an estimate).
+   * - C-10
+     - The main job ran all mismatch samples at once and printed nothing for
+       minutes.
+     - medium
+     - make runs the column once at tt with no samples, says what it runs,
+       and takes its job count from the Makefile.
+     - The main job, timed in the README.
+   * - C-11
+     - Several tests could not fail, and the decks' energy, idle and gain
+       lines had no known answer.
+     - medium
+     - A known offset on one column line, a trim tie in both orders, a code
+       of 300 and a repeated code line; the energy and current lines are
+       shared by the decks and a known-answer deck.
+     - The unit tests.
+   * - C-12
+     - supply_ripple, once met, was moved onto the pending list.
+     - high
+     - C-1; the row gates CI again.
+     - supply_ripple.
+   * - C-13
+     - On a machine four times slower CI timed out and failed.
+     - high
+     - Fewer strips a run (the mismatch samples carry no over-range strip),
+       fewer devices in the core, time-outs from the slowest machine, and
+       the CPU measured in units of a reference run.
+     - The README's CPU table.
