@@ -89,6 +89,12 @@ VIDLE  idle  0 pwl(0 {vdd} {tstart-tedge} {vdd} {tstart} 0)
 BRST0  prst0 0 V = max(v(rowr0), v(idle))
 BRST1  prst1 0 V = max(v(rowr1), v(idle))
 
+* The pixels and row drivers are the source of the drawn core's own
+* configuration, which lists core alone; where they are listed cells,
+* sign-off supplies them in place of these files.
+.include $ROOT/cells/rowdrive.spice
+.include $ROOT/cells/pixel.spice
+
 XROW0 prst0 rows0 rst0 psel0 vdd 0 rowdrive
 XROW1 prst1 rows1 rst1 psel1 vdd 0 rowdrive
 
