@@ -13,8 +13,8 @@ import column_report as report  # noqa: E402
 SWING   = 1.8
 CLOCK   = 100e-9
 STRIP   = 54 * CLOCK
-NAMES   = ["dark", "fit_low", "fit_high", "main"]
-PLAN    = [0.0, 0.06, 0.34, None]    # uniform level of each strip, None: main
+NAMES   = ["fit_low", "fit_high", "main"]
+PLAN    = [0.06, 0.34, None]    # uniform level of each strip, None: main
 GAIN    = 640.0                  # codes per volt
 OFFSET  = 12.0                   # codes
 RESET   = 1.2                    # photodiode reset level, volts
@@ -88,17 +88,17 @@ def log_text(errors=None, plan=PLAN, garble=None):
 
 
 def figures(log, waves):
-    return dict(report.report(log, waves, SWING, NAMES, [1, 2], 3))
+    return dict(report.report(log, waves, SWING, NAMES, [0, 1], 2))
 
 
 # ----------------------------------------------------------------------------- known answers
 
 def test_references_follow_the_photodiode_steps():
     references = report.pixel_references(report.read_waveforms(wave_text()), SWING)
-    assert len(references) == 4
-    assert references[3][(0, 1)] == pytest.approx(0.20, abs=1e-9)
-    assert references[3][(1, 3)] == pytest.approx(0.34, abs=1e-9)
-    assert references[0][(1, 2)] == pytest.approx(0.0, abs=1e-9)
+    assert len(references) == 3
+    assert references[2][(0, 1)] == pytest.approx(0.20, abs=1e-9)
+    assert references[2][(1, 3)] == pytest.approx(0.34, abs=1e-9)
+    assert references[0][(1, 2)] == pytest.approx(0.06, abs=1e-9)
 
 
 def test_exact_law_gives_small_error():
@@ -109,20 +109,20 @@ def test_exact_law_gives_small_error():
 
 
 def test_error_of_three_codes_reads_three():
-    result = figures(log_text({(3, "left"): 3}), wave_text())
+    result = figures(log_text({(2, "left"): 3}), wave_text())
     assert result["quadrant_error_lsb"] == pytest.approx(3.0, abs=0.6)
     assert result["main_error_lsb_left"] > 2.4          # sign kept: code above the fit
     assert abs(result["main_error_lsb_right"]) < 0.6
 
 
 def test_negative_error_keeps_its_sign():
-    result = figures(log_text({(3, "right"): -2}), wave_text())
+    result = figures(log_text({(2, "right"): -2}), wave_text())
     assert result["main_error_lsb_right"] == pytest.approx(-2.0, abs=0.6)
     assert result["quadrant_error_lsb"] == pytest.approx(2.0, abs=0.6)
 
 
-@pytest.mark.parametrize("errors", [{(3, "left"): 1, (3, "right"): -4},
-                                    {(3, "left"): -4, (3, "right"): 1}])
+@pytest.mark.parametrize("errors", [{(2, "left"): 1, (2, "right"): -4},
+                                    {(2, "left"): -4, (2, "right"): 1}])
 def test_worst_quadrant_in_both_orders(errors):
     result = figures(log_text(errors), wave_text())
     assert result["quadrant_error_lsb"] == pytest.approx(4.0, abs=0.6)
@@ -130,7 +130,7 @@ def test_worst_quadrant_in_both_orders(errors):
 
 def test_shared_fit_sees_an_offset_between_quadrants():
     # right reads 2 codes high in every strip: separate fits would hide it
-    errors = {(strip, "right"): 2 for strip in range(4)}
+    errors = {(strip, "right"): 2 for strip in range(3)}
     result = figures(log_text(errors), wave_text())
     assert result["quadrant_error_lsb"] == pytest.approx(1.0, abs=0.6)
     assert result["main_error_lsb_right"] > 0 > result["main_error_lsb_left"]
@@ -140,14 +140,14 @@ def test_shared_fit_sees_an_offset_between_quadrants():
 
 def test_missing_code_fails():
     log = "\n".join(line for line in log_text().splitlines()
-                    if "strip=3 side=right" not in line)
+                    if "strip=2 side=right" not in line)
     with pytest.raises(report.RecordError):
         figures(log, wave_text())
 
 
 def test_garbled_code_line_fails():
     with pytest.raises(report.RecordError):
-        figures(log_text(garble="quadrant_code strip=3 side=left code=1x7 time_ns=0"), wave_text())
+        figures(log_text(garble="quadrant_code strip=2 side=left code=1x7 time_ns=0"), wave_text())
 
 
 def test_missing_select_edges_fail():
@@ -170,7 +170,7 @@ def test_command_fails_without_files(tmp_path):
 
 
 def test_command_prints_figures(tmp_path):
-    (tmp_path / "run.log").write_text(log_text({(3, "left"): 2}))
+    (tmp_path / "run.log").write_text(log_text({(2, "left"): 2}))
     (tmp_path / "column.data").write_text(wave_text())
     script = os.path.join(os.path.dirname(__file__), "..", "tools", "column_report.py")
     result = subprocess.run([sys.executable, script, "--directory", str(tmp_path),
@@ -198,17 +198,17 @@ def test_range_run_prints_codes_without_fit(tmp_path):
 
 
 def test_code_line_after_progress_text_is_read():
-    log = log_text().replace("quadrant_code strip=3 side=left",
-                             "Reference value : 2.03e-05\rquadrant_code strip=3 side=left")
+    log = log_text().replace("quadrant_code strip=2 side=left",
+                             "Reference value : 2.03e-05\rquadrant_code strip=2 side=left")
     assert figures(log, wave_text())["main_code_left"] == report.read_codes(
-        log_text().splitlines())[(3, "left")]
+        log_text().splitlines())[(2, "left")]
 
 
 def test_column_referred_error_reads_the_column_lines():
     # codes follow the photodiodes exactly; column 2 adds 20 mV to both of
     # its main-strip steps, so only the column-referred figure sees 10 mV on
     # the right quadrant's mean, 6.4 codes
-    waves = wave_text(column_offset=(3, 2, 0.020))
+    waves = wave_text(column_offset=(2, 2, 0.020))
     result = figures(log_text(), waves)
     assert result["quadrant_error_lsb"] < 0.6
     assert result["column_referred_error_lsb"] == pytest.approx(GAIN * 0.010, abs=0.6)
@@ -216,7 +216,7 @@ def test_column_referred_error_reads_the_column_lines():
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_left_right_offset_on_the_uniform_strips(side):
-    errors = {(1, side): 3, (2, side): 1}
+    errors = {(0, side): 3, (1, side): 1}
     result = figures(log_text(errors), wave_text())
     assert result["left_right_offset_lsb"] == 3
     assert figures(log_text(), wave_text())["left_right_offset_lsb"] == 0
@@ -224,7 +224,7 @@ def test_left_right_offset_on_the_uniform_strips(side):
 
 def test_code_above_255_fails():
     with pytest.raises(report.RecordError):
-        figures(log_text(garble="quadrant_code strip=3 side=left code=300 time_ns=0"), wave_text())
+        figures(log_text(garble="quadrant_code strip=2 side=left code=300 time_ns=0"), wave_text())
 
 
 def test_repeated_code_line_fails():
