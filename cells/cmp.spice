@@ -17,11 +17,14 @@ XMCB2P clock   clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=
 * ------------------------------------------------------------ input stage
 * tail: strobe only, short of limiting the pair at ss_cold
 XMT  tail    clock VSS  VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* low-VT pair: inputs sit at 0.75 V at ss_cold. 2 um2 each, long and narrow
-* for small drains: offset sigma about 8 mV with the latch (a constant,
-* taken out by the two-point fit); kick-back equal on both inputs
-XMIP drain_p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN drain_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low-VT pair: inputs sit at 0.75 V at ss_cold. 1 um2 each: the strobe
+* pulls the tail down and the forming channels draw their charge from the
+* inputs, a common-mode kick of about 80 mV at 2 um2 that scales with the
+* gate area. Long and narrow for small drains. Offset about 8 mV rms over
+* four mismatch draws with the selectors (a constant of the column, taken
+* out by the two-point fit); decision 4.7 ns at 0.5 mV at ss_cold.
+XMIP drain_p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN drain_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------ latch
 * l=0.3 for matching (minimum devices gave 11 mV offset sigma); kept
