@@ -86,7 +86,7 @@ CRAMP   drive vtop 10f
 VCOLA   cola  0 0
 VCOLB   colb  0 0
 VOTHER  other 0 0.8
-XCORE cola colb high 0 0 0 clear high step step step step step vtop vrefh vrefl vdd 0 core
+XCORE cola colb high 0 0 0 clear high 0 0 0 0 step step step step step vtop vrefh vrefl vdd 0 core
 XMUX  vtop other step 0 cmp_in vdd 0 inmux
 XVTH  ramp vth clear step vrefh vrefl vdd 0 vth
 XCMP  cmp_in vth strobe out vdd 0 cmp

@@ -19,72 +19,81 @@
 .subckt vth RAMP VTH PRE STEP VREFH VREFL VDD VSS
 
 * ------------------------------------------------------------ precharge drivers
-XMPR1P    pre_b    PRE      VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPR1N    pre_b    PRE      VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPR2P    pre_on   pre_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPR2N    pre_on   pre_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPR1P    pre_b    PRE      VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPR1N    pre_b    PRE      VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPR2P    pre_on   pre_b    VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPR2N    pre_on   pre_b    VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ averaging drivers
 * closed while STEP is high; the array's gates close one clock earlier
-XMAV1P    avg_b    STEP     VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAV1N    avg_b    STEP     VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAV2P    avg_on   avg_b    VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAV2N    avg_on   avg_b    VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAV1P    avg_b    STEP     VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAV1N    avg_b    STEP     VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAV2P    avg_on   avg_b    VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAV2N    avg_on   avg_b    VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ line drivers
-* one first stage a line from STEP, as each bit line from its bit
-XMS4AP    step4a_b STEP     VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS4AN    step4a_b STEP     VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS4BP    step4b_b STEP     VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS4BN    step4b_b STEP     VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3AP    step3a_b STEP     VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3AN    step3a_b STEP     VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3BP    step3b_b STEP     VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3BN    step3b_b STEP     VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2P     step2_b  STEP     VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2N     step2_b  STEP     VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS0P     step0_b  STEP     VDD     VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS0N     step0_b  STEP     VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* one first stage a line from STEP, as each bit line from its bit: a NOR
+* with the row's offset input (here at VSS) for the 8- and 4-unit row lines
+XMS4APA   step4a_m STEP     VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4APB   step4a_b VSS      step4a_m VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4ANA   step4a_b STEP     VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4ANB   step4a_b VSS      VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4BPA   step4b_m STEP     VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4BPB   step4b_b VSS      step4b_m VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4BNA   step4b_b STEP     VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS4BNB   step4b_b VSS      VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3APA   step3a_m STEP     VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3APB   step3a_b VSS      step3a_m VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3ANA   step3a_b STEP     VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3ANB   step3a_b VSS      VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3BPA   step3b_m STEP     VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3BPB   step3b_b VSS      step3b_m VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3BNA   step3b_b STEP     VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3BNB   step3b_b VSS      VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2P     step2_b  STEP     VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2N     step2_b  STEP     VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS0P     step0_b  STEP     VDD      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS0N     step0_b  STEP     VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ bottom switches
-XMB4AP    bot4a    step4a_b VREFH   VDD  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB4AN    bot4a    step4a_b VREFL   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the array's 8-unit lines
-XMB4BP    bot4b    step4b_b VREFH   VDD  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB4BN    bot4b    step4b_b VREFL   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the array's 8-unit lines
-XMB3AP    bot3a    step3a_b VREFH   VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3AN    bot3a    step3a_b VREFL   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3BP    bot3b    step3b_b VREFH   VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3BN    bot3b    step3b_b VREFL   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2P     bot2     step2_b  VREFH   VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2N     bot2     step2_b  VREFL   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB0P     bot0     step0_b  VREFH   VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB0N     bot0     step0_b  VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steps from VSS
-XMB1N     bot1     VDD      VREFL   VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held at VREFL, as the fixed unit
+XMB4AP    bot4a    step4a_b VREFH    VDD  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB4AN    bot4a    step4a_b VREFL    VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the array's 8-unit lines
+XMB4BP    bot4b    step4b_b VREFH    VDD  sky130_fd_pr__pfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB4BN    bot4b    step4b_b VREFL    VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the array's 8-unit lines
+XMB3AP    bot3a    step3a_b VREFH    VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3AN    bot3a    step3a_b VREFL    VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3BP    bot3b    step3b_b VREFH    VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3BN    bot3b    step3b_b VREFL    VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2P     bot2     step2_b  VREFH    VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2N     bot2     step2_b  VREFL    VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB0P     bot0     step0_b  VREFH    VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB0N     bot0     step0_b  VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steps from VSS
+XMB1N     bot1     VDD      VREFL    VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held at VREFL, as the fixed unit
 
 * ------------------------------------------------------------ top resets
-XMRG0     g0       pre_on   VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRG1     g1       pre_on   VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRG2     g2       pre_on   VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRG3     g3       pre_on   VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRT      vth_top  pre_on   VSS     VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRG0     g0       pre_on   VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRG1     g1       pre_on   VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRG2     g2       pre_on   VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRG3     g3       pre_on   VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRT      vth_top  pre_on   VSS      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ averaging gates
-XMAG0N    g0       avg_on   vth_top VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAG0P    g0       avg_b    vth_top VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAG1N    g1       avg_on   vth_top VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAG1P    g1       avg_b    vth_top VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAG2N    g2       avg_on   vth_top VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAG2P    g2       avg_b    vth_top VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAG3N    g3       avg_on   vth_top VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAG3P    g3       avg_b    vth_top VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAG0N    g0       avg_on   vth_top  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAG0P    g0       avg_b    vth_top  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAG1N    g1       avg_on   vth_top  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAG1P    g1       avg_b    vth_top  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAG2N    g2       avg_on   vth_top  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAG2P    g2       avg_b    vth_top  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAG3N    g3       avg_on   vth_top  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAG3P    g3       avg_b    vth_top  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------ open selects
 * the group side of each group's select; each device joins two groups
 * that the averaging gates hold at one level, so it leaks nothing
-XMSL01N   g0       VSS      g1      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSL01P   g0       VDD      g1      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSL23N   g2       VSS      g3      VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSL23P   g2       VDD      g3      VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSL01N   g0       VSS      g1       VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSL01P   g0       VDD      g1       VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSL23N   g2       VSS      g3       VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSL23P   g2       VDD      g3       VDD  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ units
 * top plate c0 on the group; groups as the array's T0 to T3, C_R in the
