@@ -8,6 +8,7 @@ import sys
 import pytest
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "tools", "ripple_report.py")
+CASES  = {3: "aligned", 4: "quarter", 5: "strobe"}
 
 
 def run(tmp_path, codes, extra=""):
@@ -20,56 +21,96 @@ def run(tmp_path, codes, extra=""):
     return result.returncode, figures
 
 
-def codes_with(left3, right3, left4, right4):
+def codes_with(shifts):
+    """Strips 0 to 5 at 100 (left) and 150 (right), plus {(strip, side): shift}."""
     codes = {}
-    for strip in range(5):
+    for strip in range(6):
         codes[(strip, "left")] = 100
         codes[(strip, "right")] = 150
-    codes[(3, "left")] += left3
-    codes[(3, "right")] += right3
-    codes[(4, "left")] += left4
-    codes[(4, "right")] += right4
+    for key, shift in shifts.items():
+        codes[key] += shift
     return codes
 
 
+# ---------------------------------------------------------------- known answers
+
 def test_no_ripple_effect_reads_zero(tmp_path):
-    status, figures = run(tmp_path, codes_with(0, 0, 0, 0))
+    status, figures = run(tmp_path, codes_with({}))
     assert status == 0
     assert figures["code_shift_lsb"] == "0"
+    assert figures["clean_code_left"] == "100"
+    assert figures["clean_code_right"] == "150"
 
 
-def test_shift_of_two_reads_two_with_its_sign(tmp_path):
-    status, figures = run(tmp_path, codes_with(0, -2, 0, 0))
+def test_each_case_and_side_reads_its_move_with_sign(tmp_path):
+    shifts = {(3, "left"): 1, (3, "right"): -1, (4, "left"): 2,
+              (4, "right"): 0, (5, "left"): -2, (5, "right"): 1}
+    status, figures = run(tmp_path, codes_with(shifts))
     assert status == 0
+    for (strip, side), shift in shifts.items():
+        assert figures[f"{CASES[strip]}_shift_lsb_{side}"] == str(shift)
     assert figures["code_shift_lsb"] == "2"
-    assert figures["aligned_shift_lsb_right"] == "-2"
-
-
-@pytest.mark.parametrize("shifts", [(1, 0, 0, -3), (-3, 0, 0, 1)])
-def test_worst_in_both_orders(tmp_path, shifts):
-    status, figures = run(tmp_path, codes_with(*shifts))
-    assert status == 0
-    assert figures["code_shift_lsb"] == "3"
 
 
 def test_clean_strip_is_the_reference(tmp_path):
-    codes = codes_with(0, 0, 0, 0)
+    codes = codes_with({})
     codes[(1, "left")] = 97          # clean strip itself differs
     status, figures = run(tmp_path, codes)
     assert figures["code_shift_lsb"] == "3"
 
 
-def test_missing_strip_fails(tmp_path):
-    codes = codes_with(0, 0, 0, 0)
-    del codes[(4, "right")]
+def test_unread_strips_do_not_count(tmp_path):
+    # the dark strip 0 and the transition strip 2 are not cases
+    status, figures = run(tmp_path, codes_with({(0, "left"): 9, (2, "right"): -7}))
+    assert status == 0
+    assert figures["code_shift_lsb"] == "0"
+
+
+# ---------------------------------------------------------------- worst of all
+
+@pytest.mark.parametrize("first, last", [((3, "left"), (5, "right")),
+                                         ((5, "right"), (3, "left"))])
+def test_worst_in_both_orders(tmp_path, first, last):
+    status, figures = run(tmp_path, codes_with({first: 1, last: -3}))
+    assert status == 0
+    assert figures["code_shift_lsb"] == "3"
+
+
+@pytest.mark.parametrize("shifts", [{(4, "left"): 2, (4, "right"): -1},
+                                    {(4, "left"): -1, (4, "right"): 2}])
+def test_worst_side_in_both_orders(tmp_path, shifts):
+    status, figures = run(tmp_path, codes_with(shifts))
+    assert figures["code_shift_lsb"] == "2"
+
+
+# ---------------------------------------------------------------- failures
+
+def test_missing_case_strip_fails(tmp_path):
+    codes = codes_with({})
+    del codes[(5, "right")]
+    status, figures = run(tmp_path, codes)
+    assert status != 0
+    assert "code_shift_lsb" not in figures
+
+
+def test_missing_clean_strip_fails(tmp_path):
+    codes = codes_with({})
+    del codes[(1, "left")]
     status, figures = run(tmp_path, codes)
     assert status != 0
     assert "code_shift_lsb" not in figures
 
 
 def test_garbled_line_fails(tmp_path):
-    status, figures = run(tmp_path, codes_with(0, 0, 0, 0),
+    status, figures = run(tmp_path, codes_with({}),
                           extra="quadrant_code strip=2 side=middle code=12 time_ns=0\n")
+    assert status != 0
+    assert "code_shift_lsb" not in figures
+
+
+def test_repeated_code_line_fails(tmp_path):
+    status, figures = run(tmp_path, codes_with({}),
+                          extra="quadrant_code strip=3 side=left code=100 time_ns=0\n")
     assert status != 0
 
 
@@ -77,3 +118,4 @@ def test_missing_log_fails(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, "--directory", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "code_shift_lsb" not in result.stdout

@@ -12,7 +12,7 @@ from column_report import SIDES, RecordError, read_codes
 
 
 def code_shift(codes, clean, rippled):
-    """Largest |rippled - clean| over the rippled strips and both sides."""
+    """Code move of each rippled strip and side against the clean strip."""
     shifts = {}
     for strip in rippled:
         for side in SIDES:
@@ -28,13 +28,15 @@ def main(argv=None):
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--log", default="run.log")
     parser.add_argument("--clean", type=int, default=1)
-    parser.add_argument("--rippled", default="3:aligned,4:offset")
+    parser.add_argument("--rippled", default="3:aligned,4:quarter,5:strobe")
     arguments = parser.parse_args(argv)
 
     try:
         rippled = {}
         for item in arguments.rippled.split(","):
             strip, name = item.split(":")
+            if int(strip) == arguments.clean or int(strip) in rippled:
+                raise ValueError(f"strip {strip} named twice")
             rippled[int(strip)] = name
         with open(os.path.join(arguments.directory, arguments.log)) as handle:
             codes = read_codes(handle.read().splitlines())
