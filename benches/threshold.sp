@@ -13,7 +13,7 @@ mbaquad threshold bench: comparator threshold at two supplies
 
 * ------------------------------------------------------------ timing
 .param tclk     = 100n
-.param strobes  = 14
+.param strobes  = 11
 .param tsetup   = 600n
 .param tphase   = {tsetup + strobes*tclk + tclk}
 .param tstop    = {2*tphase}
@@ -95,8 +95,8 @@ CWM   cmp_in 0 5f
 CWT   vth    0 5f
 
 * the threshold is a fraction of a millivolt: at the default reltol it read
-* 1 to 2 mV off a run at 1e-4, which agreed with 1e-5 within 0.03 mV
-.option reltol=1e-4
+* 0.5 to 1.9 mV off, at 1e-4 1.2 mV off at tt (against 1e-5)
+.option reltol=1e-5
 
 .control
 set num_threads=1
