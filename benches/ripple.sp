@@ -59,12 +59,12 @@ tran 2n $&tstop
 let clean_from   = tstart + tstrip
 let clean_to     = tstart + 2*tstrip
 let rippled_from = tstart + 2*tstrip
-meas tran supply_clean_v avg v(supply) from=$&clean_from   to=$&clean_to
-meas tran supply_low_v   min v(supply) from=$&rippled_from to=$&tstop
-meas tran supply_high_v  max v(supply) from=$&rippled_from to=$&tstop
-echo "supply_clean_v = $&supply_clean_v"
-echo "supply_low_v = $&supply_low_v"
-echo "supply_high_v = $&supply_high_v"
+meas tran clean_average avg v(supply) from=$&clean_from   to=$&clean_to
+meas tran rippled_low   min v(supply) from=$&rippled_from to=$&tstop
+meas tran rippled_high  max v(supply) from=$&rippled_from to=$&tstop
+echo "supply_clean_v = $&clean_average"
+echo "supply_low_v = $&rippled_low"
+echo "supply_high_v = $&rippled_high"
 rusage time
 .endc
 .end
