@@ -55,7 +55,8 @@ XPD13 pd13 0 photodiode d1=0.34 d2=0.34 d3=0.34 d4=0.34 d5=0.34
 .control
 set num_threads=1
 save v(supply)
-tran 2n $&tstop
+* 5 ns steps gave every code of the 2 ns run at ss_cold
+tran 5n $&tstop
 let clean_from   = tstart + tstrip
 let clean_to     = tstart + 2*tstrip
 let rippled_from = tstart + 2*tstrip
