@@ -13,8 +13,8 @@ mbaquad threshold bench: comparator threshold at two supplies
 
 * ------------------------------------------------------------ timing
 .param tclk     = 100n
-.param strobes  = 11
-.param tsetup   = 600n
+.param strobes  = 9
+.param tsetup   = 400n
 .param tphase   = {tsetup + strobes*tclk + tclk}
 .param tstop    = {2*tphase}
 .param search   = 16m
@@ -38,11 +38,11 @@ RREFLO  reflow  vrefl 10
 * ------------------------------------------------------------ controls
 * Logic levels follow the supply; each phase repeats the same plan.
 * TRST and PRE clear the array top and VTH, STEP and the bits rise together,
-* the preset switch holds the top from 300 ns to 500 ns.
+* the preset switch holds the top from 250 ns to 350 ns.
 .param t_clear = 100n
 .param t_step  = 200n
-.param t_hold0 = 300n
-.param t_hold1 = 500n
+.param t_hold0 = 250n
+.param t_hold1 = 350n
 VCLEAR  clear_unit  0 pwl(0 1 {t_clear} 1 {t_clear+rise} 0
 +                          {tphase} 0 {tphase+rise} 1 {tphase+t_clear} 1 {tphase+t_clear+rise} 0)
 VSTEP   step_unit   0 pwl(0 0 {t_step} 0 {t_step+rise} 1 {tphase} 1 {tphase+rise} 0
