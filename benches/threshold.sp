@@ -9,7 +9,9 @@ mbaquad threshold bench: comparator threshold at two supplies
 * after each strobe a bench integrator moves the top down if the comparator
 * read it above VTH, up if below, through a bench capacitor. The threshold
 * is the array top minus the VTH capacitor node 1 ns before the last
-* strobe. Phase 0 runs at the corner's supply, phase 1 50 mV above it.
+* strobe. Phase 0 runs at the corner's supply, phase 1 50 mV above it; at
+* a corner within 50 mV of 1.98 V the two phases are 1.93 V and 1.98 V, so
+* the supply stays inside its range.
 
 * ------------------------------------------------------------ timing
 .param tclk     = 100n
@@ -25,11 +27,12 @@ mbaquad threshold bench: comparator threshold at two supplies
 .csparam tsetup  = {tsetup}
 .csparam tphase  = {tphase}
 .csparam tstop   = {tstop}
-.csparam supply_volts = {vdd}
+.param    supply_low   = {min(vdd, 1.93)}
+.csparam supply_volts = {supply_low}
 
 * ------------------------------------------------------------ supplies
 * 50 mV step in the middle of phase 1's reset
-VSUPPLY vdd   0 pwl(0 {vdd} {tphase+50n} {vdd} {tphase+60n} {vdd+0.05})
+VSUPPLY vdd   0 pwl(0 {supply_low} {tphase+50n} {supply_low} {tphase+60n} {supply_low+0.05})
 VREFHI  refhigh 0 1.2
 RREFHI  refhigh vrefh 10
 VREFLO  reflow  0 0.4

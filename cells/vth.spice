@@ -9,11 +9,12 @@
 * inmux instance selected with STEP, as the array top through the selector.
 * Device sizes follow the quadrant array and are not commented again here.
 *
-* Window: vth_top is reset to VSS, then the C_K lines step to VREFH: 28
-* units from VREFL and 1 unit from VSS, while a 2-unit line stays at VREFL.
-* The lift, (28 x 0.8 V + 1 x 1.2 V) / 32 less the parasitics' share, is
-* 29.5 SAR steps, against 31 for the array with all bits high, so that a
-* dark quadrant's fitted code stays at 1 or more at every corner.
+* Window: vth_top is reset to VSS, then the C_K lines step to VREFH: 26
+* units from VREFL and 1 unit from VSS, while a 4-unit line stays at VREFL.
+* The lift, (26 x 0.8 V + 1 x 1.2 V) / 32 less the parasitics' share, is
+* 27.5 SAR steps, against 31 for the array with all bits high, so that a
+* dark quadrant's fitted code stays at 1 or more at every corner on the
+* extracted core, whose array top carries more wiring than this replica.
 * Diffusion: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 
 .subckt vth RAMP VTH PRE STEP VREFH VREFL VDD VSS
@@ -104,15 +105,15 @@ XC02      g0    bot4a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC03      g0    bot4a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC04      g0    bot3a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC05      g0    bot3a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC06      g0    bot2    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC07      g0    bot1    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC06      g0    bot1    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC07      g0    bot2    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC10      g1    bot4a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC11      g1    bot4a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC12      g1    bot4a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC13      g1    bot4a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC14      g1    bot3a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC15      g1    bot3a   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC16      g1    bot2    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC16      g1    bot1    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC17      g1    bot0    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC20      g2    bot4b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC21      g2    bot4b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -120,7 +121,7 @@ XC22      g2    bot4b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC23      g2    bot4b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC24      g2    bot3b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC25      g2    bot3b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC26      g2    bot2    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC26      g2    bot1    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC27      g2    RAMP    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC30      g3    bot4b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC31      g3    bot4b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -128,8 +129,8 @@ XC32      g3    bot4b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC33      g3    bot4b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC34      g3    bot3b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC35      g3    bot3b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC36      g3    bot2    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC37      g3    bot1    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC36      g3    bot1    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC37      g3    bot2    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ------------------------------------------------------------ selector copy
 * the right input on vth_top as well: its gate stays open

@@ -177,6 +177,53 @@ another run is named.
    right quadrant).
    Fix: selector gates and their copies in vth 2 um wide.
 
+2.9 Threshold moved with the supply
+   Cause: each strobe kicked both comparator inputs 56 to 78 mV in common
+   mode, and the VTH path was no replica of the array-top path (no
+   averaging gates in series, a selector copy with its gates on the rails,
+   a far stronger C_K bottom switch), so the two inputs recovered at
+   different speeds. At ss_cold the threshold moved -6.5 mV for 50 mV of
+   supply (threshold bench outside the sign-off, reltol 1e-4).
+   Fix: VTH built of the array-top path's own parts (four groups with
+   resets, selects and averaging gates, C_K lines driven as the bit lines,
+   an inmux instance as the selector copy) and a comparator input pair of
+   1 um2 in place of 2 um2, which halves the kick. The shift is +0.07 mV
+   at ss_cold (same run).
+
+2.10 Threshold search never flipped
+   Cause: a linear 16 mV ramp over 64 strobes took 218 s and never crossed
+   the old path's threshold, which sat above 6 mV at ss_cold.
+   Fix: a halving search over 9 strobes on a bench integrator, 45 to 50 s.
+
+2.11 Threshold read through the solver's error
+   Cause: at the default reltol the threshold read 0.5 to 1.9 mV off, and a
+   trial pair showed a -7.3 mV shift that reltol 1e-4 reduced to 0.07 mV.
+   Fix: reltol 1e-5 in the threshold bench. The column and ripple benches
+   run at the default reltol, where a code can move by a fraction of an
+   LSB for numerical reasons alone.
+
+2.12 Dark-end window moved the wrong way
+   Cause: more C_K units stepping from VSS raise VTH, and a higher VTH
+   lowers the codes, since the SAR keeps a bit while the top is below VTH.
+   Fix: units taken off the VSS step.
+
+2.13 Selector copy shared no charge
+   Cause: the copy's gate was closed for good, so VTH never took the charge
+   sharing that the comparator input takes when the selector closes.
+   Fix: an inmux instance selected with the threshold step.
+
+2.14 Dark end clipped on the extracted core
+   Cause: with a lift of 29.5 SAR steps, set on the schematic, the fitted
+   code at zero signal was -4.9, -5.0 and -8.4 at tt, ss_cold and ff_hot on
+   the extracted core, whose array top carries wiring that the VTH replica
+   does not (column bench).
+   Fix: a lift of 27.5 steps (a 4-unit line held at VREFL, a 2-unit line
+   stepping): +10.9, +12.0 and +9.3 codes. The left main quadrant then
+   reads one code below its fitted value at tt (79 against 80.4), at the
+   boundary of a SAR step, and the quadrant error rose from 0.41 to 1.42
+   LSB at tt and from 0.77 to 1.77 LSB at ss_cold (limits 2 and 3). The
+   step boundary is left for the DNL bench of the model.
+
 3. Logic, benches and sign-off
 ==============================
 
@@ -269,7 +316,7 @@ figure, from the column or ripple bench on the schematic.
    Attempt 2: selector gates and their copies 2 um wide (note 2.8). The
    8 samples read 0.19 to 1.29 LSB (sign-off run).
 
-4.2 Code move under supply ripple at ss_cold (limit 1 LSB), open
+4.2 Code move under supply ripple at ss_cold (limit 1 LSB), now met
    The rippled run at ss_cold alternates between 1.62 and 1.67 V, so its
    mean sits 25 mV above the clean run. The cause of the move is not
    isolated yet.
@@ -280,3 +327,42 @@ figure, from the column or ripple bench on the schematic.
    monotonically. The comparator's effective threshold is set by its own
    kick-back through the selector (note 2.8) and may depend on the supply;
    less kick-back at the comparator's inputs is the next step to try.
+   Attempt 3: the VTH replica and the 1 um2 input pair of note 2.9; the
+   ripple bench's three cases read 1 LSB at tt, ss_cold and ff_hot on the
+   schematic (ripple bench alone). The row is met again; its figure on the
+   extracted core is in the README's results.
+
+5. Crossed corners
+==================
+
+Each block's shortest bench was run once, outside CI, at crossings of the
+specification's ranges, with `make crossed` (crossings/corners.toml). The
+first four cross process with the other end of the supply and temperature
+ranges, with the passives of their process; the last two swap the
+passives of ss_cold and ff_hot. The photodiode's light follows the process
+(note 3.7).
+
+5.1 Charge-transfer amplifier on the extracted core
+   The table below gives the cta bench on the extracted core (command
+   `signoff sim crossings/corners.toml cta --corner CORNERS --samples 0`).
+   The gain is the lowest and highest of the four group tops.
+
+   ==================== ============= ======== ======== ========= =========
+   Corner               Gain          Pedestal Drift    Top dip   Drain dip
+   ==================== ============= ======== ======== ========= =========
+   ss, 1.98 V, -20 C    1.804 - 1.812 -1.27    0.56 mV  -44 mV    -44 mV
+   ff, 1.62 V, 85 C     1.750 - 1.759 -1.09    0.92 mV  -43 mV    -43 mV
+   ss, 1.62 V, 85 C     1.775 - 1.783 -1.13    -0.24 mV -40 mV    -38 mV
+   ff, 1.98 V, -20 C    1.774 - 1.780 -0.96    1.23 mV  -40 mV    -35 mV
+   ss_cold, RC low      1.755 - 1.764 -0.93    1.29 mV  -32 mV    -31 mV
+   ff_hot, RC high      1.790 - 1.796 -1.14    -0.13 mV -49 mV    -44 mV
+   ==================== ============= ======== ======== ========= =========
+
+   Pedestals are in SAR steps. Every gain holds the specification's 1.7 to
+   2.05, the advanced select moves the gain by at most 0.25%, and the row
+   offset steps timed by the sequencer hold the dips near -45 mV at every
+   crossing (design review C-6). The gate drift over a transfer exceeds the
+   project's 1 mV bound at ff, 1.98 V, -20 C (1.23 mV) and at ss_cold with
+   low passives (1.29 mV); it is listed on the pending list. At ff,
+   1.62 V, 85 C the 0.40 V strip reads 0.51 V on the column (the ff light
+   at low supply) and bends by 0.84 SAR step above full scale.
