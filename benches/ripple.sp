@@ -2,14 +2,14 @@ mbaquad ripple bench: clean and rippled main strips in one transient
 * -----------------------------------------------------------------------------
 * ripple.sp -- supply ripple at the clock rate against clean codes
 * -----------------------------------------------------------------------------
-* Strip 0 is the clean main pattern at the corner's supply, lit inside its
-* own first clock. The ripple starts with strip 1, whose row resets start
-* the integration of strip 2; strip 1 itself integrated clean and is not
-* read. Each rippled case is one strip whose integration-start reset (the
-* strip before) already ran under ripple:
-*   strip 2  aligned  edges on the clock edges, one with each strobe
-*   strip 3  quarter  edges a quarter clock (25 ns) off the clock edges
-*   strip 4  strobe   falling edge about 2 ns after each strobe
+* Strip 0 is dark and strip 1 the clean main pattern, both at the corner's
+* supply. The ripple starts with strip 2, whose row resets start the
+* integration of strip 3; strip 2 itself integrated clean and is not read.
+* Each rippled case is one strip whose integration-start reset (the strip
+* before) already ran under ripple:
+*   strip 3  aligned  edges on the clock edges, one with each strobe
+*   strip 4  quarter  edges a quarter clock (25 ns) off the clock edges
+*   strip 5  strobe   falling edge about 2 ns after each strobe
 * The phase moves at the strip's first clock edge, so the case's reset
 * level was set under the previous case's phase: a worst case for the
 * double sampling.
@@ -19,7 +19,7 @@ mbaquad ripple bench: clean and rippled main strips in one transient
 .param tstrip = {54*tclk}
 .param treset = 125n
 .param tstart = 200n
-.param strips = 5
+.param strips = 6
 .param tstop  = {tstart + strips*tstrip + tclk}
 .param tclockstop = {2*tstop}
 .csparam tstart = {tstart}
@@ -31,9 +31,9 @@ mbaquad ripple bench: clean and rippled main strips in one transient
 * sine), centred so that it stays inside 1.62 to 1.98 V at every corner.
 * The strobe rises about 1 ns after the clock's falling edge (bridges and
 * logic delay), so a 3 ns shift puts the ripple's edge 2 ns after it.
-.param ripple_on = {tstart + 1*tstrip}
-.param quarter   = {tstart + 3*tstrip}
-.param strobe    = {tstart + 4*tstrip}
+.param ripple_on = {tstart + 2*tstrip}
+.param quarter   = {tstart + 4*tstrip}
+.param strobe    = {tstart + 5*tstrip}
 .param centre    = {min(max(vdd, 1.645), 1.955)}
 BSUPPLY supply 0 V = {vdd} + (time >= {ripple_on} ?
 +   ({centre} - {vdd}) + 0.025*tanh(sin(2*pi*(time
@@ -42,24 +42,24 @@ BSUPPLY supply 0 V = {vdd} + (time >= {ripple_on} ?
 .include $ROOT/benches/fixture.spice
 
 * ------------------------------------------------------------ light
-* Main pattern in strips 0 to 4, column differences V2 - V1 in volts.
-XPD00 pd00 0 photodiode d0=0.02 d1=0.02 d2=0.02 d3=0.02 d4=0.02
-XPD01 pd01 0 photodiode d0=0.20 d1=0.20 d2=0.20 d3=0.20 d4=0.20
-XPD02 pd02 0 photodiode d0=0.28 d1=0.28 d2=0.28 d3=0.28 d4=0.28
-XPD03 pd03 0 photodiode d0=0.36 d1=0.36 d2=0.36 d3=0.36 d4=0.36
-XPD10 pd10 0 photodiode d0=0.08 d1=0.08 d2=0.08 d3=0.08 d4=0.08
-XPD11 pd11 0 photodiode d0=0.14 d1=0.14 d2=0.14 d3=0.14 d4=0.14
-XPD12 pd12 0 photodiode d0=0.22 d1=0.22 d2=0.22 d3=0.22 d4=0.22
-XPD13 pd13 0 photodiode d0=0.34 d1=0.34 d2=0.34 d3=0.34 d4=0.34
+* Main pattern in strips 1 to 5, column differences V2 - V1 in volts.
+XPD00 pd00 0 photodiode d1=0.02 d2=0.02 d3=0.02 d4=0.02 d5=0.02
+XPD01 pd01 0 photodiode d1=0.20 d2=0.20 d3=0.20 d4=0.20 d5=0.20
+XPD02 pd02 0 photodiode d1=0.28 d2=0.28 d3=0.28 d4=0.28 d5=0.28
+XPD03 pd03 0 photodiode d1=0.36 d2=0.36 d3=0.36 d4=0.36 d5=0.36
+XPD10 pd10 0 photodiode d1=0.08 d2=0.08 d3=0.08 d4=0.08 d5=0.08
+XPD11 pd11 0 photodiode d1=0.14 d2=0.14 d3=0.14 d4=0.14 d5=0.14
+XPD12 pd12 0 photodiode d1=0.22 d2=0.22 d3=0.22 d4=0.22 d5=0.22
+XPD13 pd13 0 photodiode d1=0.34 d2=0.34 d3=0.34 d4=0.34 d5=0.34
 
 .control
 set num_threads=1
 save v(supply)
 * 5 ns steps gave every code of the 2 ns run at ss_cold
 tran 5n $&tstop
-let clean_from   = tstart
-let clean_to     = tstart + tstrip
-let rippled_from = tstart + tstrip
+let clean_from   = tstart + tstrip
+let clean_to     = tstart + 2*tstrip
+let rippled_from = tstart + 2*tstrip
 meas tran clean_average avg v(supply) from=$&clean_from   to=$&clean_to
 meas tran rippled_low   min v(supply) from=$&rippled_from to=$&tstop
 meas tran rippled_high  max v(supply) from=$&rippled_from to=$&tstop

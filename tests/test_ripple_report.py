@@ -8,7 +8,7 @@ import sys
 import pytest
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "tools", "ripple_report.py")
-CASES  = {2: "aligned", 3: "quarter", 4: "strobe"}
+CASES  = {3: "aligned", 4: "quarter", 5: "strobe"}
 
 
 def run(tmp_path, codes, extra=""):
@@ -22,9 +22,9 @@ def run(tmp_path, codes, extra=""):
 
 
 def codes_with(shifts):
-    """Strips 0 to 4 at 100 (left) and 150 (right), plus {(strip, side): shift}."""
+    """Strips 0 to 5 at 100 (left) and 150 (right), plus {(strip, side): shift}."""
     codes = {}
-    for strip in range(5):
+    for strip in range(6):
         codes[(strip, "left")] = 100
         codes[(strip, "right")] = 150
     for key, shift in shifts.items():
@@ -43,8 +43,8 @@ def test_no_ripple_effect_reads_zero(tmp_path):
 
 
 def test_each_case_and_side_reads_its_move_with_sign(tmp_path):
-    shifts = {(2, "left"): 1, (2, "right"): -1, (3, "left"): 2,
-              (3, "right"): 0, (4, "left"): -2, (4, "right"): 1}
+    shifts = {(3, "left"): 1, (3, "right"): -1, (4, "left"): 2,
+              (4, "right"): 0, (5, "left"): -2, (5, "right"): 1}
     status, figures = run(tmp_path, codes_with(shifts))
     assert status == 0
     for (strip, side), shift in shifts.items():
@@ -54,30 +54,30 @@ def test_each_case_and_side_reads_its_move_with_sign(tmp_path):
 
 def test_clean_strip_is_the_reference(tmp_path):
     codes = codes_with({})
-    codes[(0, "left")] = 97          # clean strip itself differs
+    codes[(1, "left")] = 97          # clean strip itself differs
     status, figures = run(tmp_path, codes)
     assert figures["code_shift_lsb"] == "3"
 
 
 def test_unread_strips_do_not_count(tmp_path):
-    # the transition strip 1 is not a case
-    status, figures = run(tmp_path, codes_with({(1, "left"): 9, (1, "right"): -7}))
+    # the dark strip 0 and the transition strip 2 are not cases
+    status, figures = run(tmp_path, codes_with({(0, "left"): 9, (2, "right"): -7}))
     assert status == 0
     assert figures["code_shift_lsb"] == "0"
 
 
 # ---------------------------------------------------------------- worst of all
 
-@pytest.mark.parametrize("first, last", [((2, "left"), (4, "right")),
-                                         ((4, "right"), (2, "left"))])
+@pytest.mark.parametrize("first, last", [((3, "left"), (5, "right")),
+                                         ((5, "right"), (3, "left"))])
 def test_worst_in_both_orders(tmp_path, first, last):
     status, figures = run(tmp_path, codes_with({first: 1, last: -3}))
     assert status == 0
     assert figures["code_shift_lsb"] == "3"
 
 
-@pytest.mark.parametrize("shifts", [{(3, "left"): 2, (3, "right"): -1},
-                                    {(3, "left"): -1, (3, "right"): 2}])
+@pytest.mark.parametrize("shifts", [{(4, "left"): 2, (4, "right"): -1},
+                                    {(4, "left"): -1, (4, "right"): 2}])
 def test_worst_side_in_both_orders(tmp_path, shifts):
     status, figures = run(tmp_path, codes_with(shifts))
     assert figures["code_shift_lsb"] == "2"
@@ -87,7 +87,7 @@ def test_worst_side_in_both_orders(tmp_path, shifts):
 
 def test_missing_case_strip_fails(tmp_path):
     codes = codes_with({})
-    del codes[(4, "right")]
+    del codes[(5, "right")]
     status, figures = run(tmp_path, codes)
     assert status != 0
     assert "code_shift_lsb" not in figures
@@ -95,7 +95,7 @@ def test_missing_case_strip_fails(tmp_path):
 
 def test_missing_clean_strip_fails(tmp_path):
     codes = codes_with({})
-    del codes[(0, "left")]
+    del codes[(1, "left")]
     status, figures = run(tmp_path, codes)
     assert status != 0
     assert "code_shift_lsb" not in figures
@@ -110,7 +110,7 @@ def test_garbled_line_fails(tmp_path):
 
 def test_repeated_code_line_fails(tmp_path):
     status, figures = run(tmp_path, codes_with({}),
-                          extra="quadrant_code strip=2 side=left code=100 time_ns=0\n")
+                          extra="quadrant_code strip=3 side=left code=100 time_ns=0\n")
     assert status != 0
 
 

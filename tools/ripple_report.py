@@ -27,8 +27,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--log", default="run.log")
-    parser.add_argument("--clean", type=int, default=0)
-    parser.add_argument("--rippled", default="2:aligned,3:quarter,4:strobe")
+    parser.add_argument("--clean", type=int, default=1)
+    parser.add_argument("--rippled", default="3:aligned,4:quarter,5:strobe")
     arguments = parser.parse_args(argv)
 
     try:
