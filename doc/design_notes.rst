@@ -300,6 +300,16 @@ another run is named.
    Fix: the integration phase, with the latch outputs held at VDD as just
    after reset; 0.24 LSB at tt (noise bench, schematic).
 
+3.10 Clean strip first in the ripple bench
+   Cause: to save a strip the clean main pattern was moved into the first
+   strip after reset, lit inside its first clock. Every rippled case then
+   read 1 to 2 codes below it at tt and ss_cold (sign-off run on the
+   extracted core), mostly of one sign, so the first strip after reset
+   reads about one code apart from later ones.
+   Fix: back to a dark first strip and the clean main pattern in strip 1.
+   The column bench keeps its low fit strip first; its fit takes up a
+   constant part of such an offset.
+
 4. Limits missed on the way
 ===========================
 

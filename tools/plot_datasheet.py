@@ -75,9 +75,9 @@ def main(argv=None):
 
     output = Path(arguments.output)
     draw(plot, transfers, "column difference V2 - V1 (mV)", "VTOP after averaging (mV)",
-         "CTA transfer on the core, schematic", output / "cta_transfer.png", "-")
+         "CTA transfer on the extracted core", output / "cta_transfer.png", "-")
     draw(plot, codes, "quadrant mean of photodiode differences (mV)", "code",
-         "Fit strips and main pattern, schematic", output / "column_codes.png", "none")
+         "Fit strips and main pattern, extracted core", output / "column_codes.png", "none")
     return 0
 
 
