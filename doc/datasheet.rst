@@ -87,52 +87,66 @@ for signals of a few nVt. Each transfer therefore starts with a fixed kick
 of 4 units stepping from VSS to VREFH onto the CTA source, so every pixel's
 transfer starts past the bend. The kick's charge (4 x 1.2 V) is removed
 exactly by capacitor ratio before the SAR, by 6 units of B4 and B3 of each
-group that stand at VREFH until the row's transfer starts (6 x 0.8 V).
+group that stand at VREFH until the sequencer steps them to VREFL during
+the row's transfer, B3 at row clock 8 and B4 at row clock 11 (6 x 0.8 V).
 
 4. Characteristics
 ==================
 
-The table below gives the characteristics from the sign-off run of
-2026-12-19 (signoff run signoff/mbaquad.toml). Every figure comes from the
-schematic with estimated wire loads; none comes from the model or an
-extracted layout, since neither exists yet.
+The table below gives the characteristics from the sign-off runs of
+2026-12-20 at commit 2fe9642 (make signoff: signoff run on
+signoff/core.toml and signoff/mbaquad.toml). In every figure the core is
+the extracted layout and the other blocks are schematics with estimated
+wire loads; none comes from the model, which is not built yet. The supply
+ripple figure comes from the ripple bench run at each corner on its own
+(signoff sim, commit 8a72f64).
 
 ===================================  ===============  =====================  ==========
-Characteristic                       Limit            Schematic              Corner
+Characteristic                       Limit            Extracted core         Corner
 ===================================  ===============  =====================  ==========
-Quadrant error after the fit         2 LSB (tt)       0.81 LSB               tt
-Quadrant error after the fit         3 LSB            1.29 LSB               ss_cold
-Quadrant error, 8 mismatch samples   3 LSB            1.29 LSB               tt
-CTA voltage gain                     1.7 to 2.05      1.84 to 1.90           all
-Code move under supply ripple        1 LSB            2 LSB (missed)         ss_cold
-Energy per quadrant conversion       24 pJ            17.2 pJ                tt
+Quadrant error after the fit         2 LSB (tt)       1.02 LSB               tt
+Quadrant error after the fit         3 LSB            1.35 LSB               ss_cold
+Quadrant error, 8 mismatch samples   3 LSB            1.33 LSB               tt
+CTA voltage gain, each group top     1.7 to 2.05      1.752 to 1.803         all
+Code move under supply ripple        1 LSB            1 LSB                  all
+Energy per quadrant conversion       24 pJ            19.9 pJ                tt
 Bias energy per quadrant (apart)                      1.53 pJ                tt
-Idle current                         1000 nA          48 to 279 nA           all
-Input-referred noise (estimate)      0.5 LSB          0.020 to 0.031 LSB     all
+Idle current                         1000 nA          51 to 264 nA           all
+Input-referred noise (estimate)      0.5 LSB          0.33 to 0.41 LSB       all
+Drawn core area                                       24,378 um2
+Drawn core wiring capacitance                         1,660 fF in all
 ===================================  ===============  =====================  ==========
 
 The code scale follows from charge alone: a quadrant mean moves about 80 SAR
 steps a volt of column difference (640 codes), and 1 LSB is 3.125 mV at the
-DAC references. The measured CTA gain of about 1.87 rather than 2 comes from
-the group tops' switch junctions and the 15 fF selector and comparator load;
-full scale at the column line is therefore near 0.41 V.
+DAC references. The measured gain at a group top is 1.75 to 1.80 rather
+than 2 on the extracted core, from the group tops' wiring and switch
+junctions. The code window is the pedestal plus 27.5 SAR steps of VTH lift,
+so a dark quadrant's fitted code stays near 10 at every corner. The noise
+estimate is dominated by the comparator's input pair in its integration
+phase; the sampled kT/C terms are each about 0.02 LSB.
 
 The plots below were drawn by tools/plot_datasheet.py from the same
-sign-off run, from the schematic.
+sign-off run, on the extracted core, and the picture of the core from its
+GDS by tools/layout_png.py.
 
 .. image:: cta_transfer.png
 
 .. image:: column_codes.png
 
+.. image:: core_layout.png
+
 5. Verification status
 ======================
 
 The column converts at transistor level in ngspice at tt, ss_cold and
-ff_hot, with the sequencer running in Icarus inside the same simulation.
-The parts below are not built yet and stand on the pending list of the
-sign-off configuration: the timed real-number model with its DNL and
-agreement rows, the logic bench around the model, the OpenROAD flow of the
-sequencer, the drawn core with its extracted simulation, and the planted
-faults in the model, the layout, the logic and the trim table. The code
-move under supply ripple is missed at ss_cold (2 LSB against 1); its
-attempts are recorded in the design notes.
+ff_hot, with the sequencer running in Icarus inside the same simulation and
+the drawn core extracted. The core's own configuration passes DRC, LVS and
+its gain row at the three corners (SIGNOFF PASS). The parts below are not
+built yet and stand on the pending list of the sign-off configuration: the
+timed real-number model with its DNL and agreement rows, the logic bench
+around the model, the OpenROAD flow of the sequencer, and the planted faults
+in the model, the logic and the trim table. Also on that list: the held
+gate's drift of 1.05 mV at ss_cold against 1 mV, the floating drain after
+a transfer, the drain wiring over its budget, the slope trim at the end of
+its range at ff_hot, and the CPU of the whole sign-off.

@@ -310,6 +310,16 @@ another run is named.
    The column bench keeps its low fit strip first; its fit takes up a
    constant part of such an offset.
 
+3.11 Circuit fault in a drawn block
+   Cause: the planted fault group_select_slip patched the quadrant array's
+   schematic, but the column's configuration simulates the extracted core,
+   so the patched schematic no longer matched the layout, the cta bench
+   lost its probes of the group tops, and no item went from pass to fail.
+   Fix: the circuit fault moved to a block that stays schematic and feeds
+   the core in the cta bench, the pixels' row driver
+   (select_polarity_slip); a slip in the drawn core is the layout fault's
+   part, caught by LVS.
+
 4. Limits missed on the way
 ===========================
 

@@ -189,7 +189,10 @@ bench and held by no row.
        paths recovered at different speeds, so the supply moved the
        threshold by 3.6 mV for 50 mV at ss_cold (supply_ripple 2 LSB).
      - high
-     - VTH_PATH_FIX
+     - VTH built of the array-top path's own parts (groups with resets,
+       selects and averaging gates, C_K lines driven as the bit lines, an
+       inmux instance as the selector copy) and a 1 um2 comparator input
+       pair, which halves the kick.
      - supply_ripple at every corner; the threshold bench prints the
        threshold at the corner's supply and 50 mV above it (printed, not
        judged).
@@ -236,7 +239,9 @@ bench and held by no row.
      - The dark end was clipped: the fitted code at zero signal was -6
        at tt and about -15 at ss_cold.
      - medium
-     - DARK_END_FIX
+     - The VTH lift is 27.5 SAR steps instead of 31, which moves the window
+       up: the fitted code at zero signal is 9.3 to 11.4 on the extracted
+       core.
      - dark_end (fitted code at zero signal at least 1, every corner).
    * - C-8
      - The cta bench drove the columns from an ideal source, read the gate
@@ -244,7 +249,8 @@ bench and held by no row.
      - medium
      - The core is fed from the pixel cells and row drivers, the gain is
        printed for each CTA and row, and the drift is read over a transfer.
-     - cta_gain, gate_drift; the planted fault group_select_slip.
+     - cta_gain, gate_drift; the planted fault select_polarity_slip in the
+       pixels' row driver, which the cta bench feeds from.
    * - C-9
      - The noise estimate left out the sampled kT/C terms and the
        comparator.

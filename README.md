@@ -23,60 +23,82 @@ to fit the swing.
    COL1 --> cta B --+-- core L: qarray 32C --> VTOP_L --+
    COL2 --> cta A --+                                   +-- inmux --> cmp (+)      sink: cascoded mirror,
    COL3 --> cta B --+-- core R: qarray 32C --> VTOP_R --+            cmp (-) <-- VTH <-- C_R <-- RAMP <-- 3-bit trim
-                                                                       VTH <-- C_K, dummy loads
+                                                                       VTH <-- C_K in a replica of the array-top path
           seq (SystemVerilog in Icarus, through d_cosim): phases, SAR register, single-slope counter --> code[7:0]
 ```
 
 ## 2. Results
 
 The table below gives each row of the specification with its limit and its
-worst figure over the corners, from the sign-off run `signoff run
-signoff/mbaquad.toml` of 2026-12-19 on a clean clone of this tree. Every
-figure comes from the schematic: no layout is drawn and no model is built
-yet.
+worst figure over the corners, from the sign-off runs `make signoff` (that
+is `signoff run signoff/core.toml` and `signoff run signoff/mbaquad.toml`)
+of 2026-12-20 at commit 2fe9642, except the supply ripple, which comes from
+`signoff sim signoff/mbaquad.toml ripple --corner C --samples 0` at each
+corner on the bench as it stands (commit 8a72f64). In every column-level
+figure the core (both CTAs and the quadrant array with their switches) is the
+extracted layout and the other blocks are schematics with estimated wire
+loads; no figure comes from a model, which is not built yet.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| quadrant_error_tt: quadrant codes after the two-point fit | at most 2 LSB | 0.81 LSB | tt | schematic | met |
-| quadrant_error: the same at every corner | at most 3 LSB | 1.29 LSB | ss_cold | schematic | met |
-| quadrant_error_mismatch: 8 fixed-seed mismatch samples | at most 3 LSB | 1.29 LSB | tt sample 8 | schematic | met |
-| cta_gain: CTA voltage gain on the core | 1.7 to 2.05 | 1.836 to 1.900 | ff_hot, ss_cold | schematic | met |
-| supply_ripple: code move under 50 mV ripple | at most 1 LSB | 2 LSB | ss_cold | schematic | missed (tt 1, ff_hot 0), pending |
-| energy: per quadrant conversion | at most 24 pJ | 17.2 pJ | tt | schematic | met |
-| idle_current: clock stopped | at most 1000 nA | 279 nA | ff_hot | schematic | met |
+| quadrant_error_tt: quadrant codes after the two-point fit | at most 2 LSB | 1.02 LSB | tt | extracted core | met |
+| quadrant_error: the same at every corner | at most 3 LSB | 1.35 LSB | ss_cold | extracted core | met |
+| quadrant_error_mismatch: 8 fixed-seed mismatch samples | at most 3 LSB | 0.81 to 1.33 LSB | tt sample 5 | extracted core | met |
+| cta_gain: CTA gain at each group top, four a corner | 1.7 to 2.05 | 1.752 to 1.803 | ff_hot, ss_cold | extracted core | met |
+| cta_gain_drawn (core configuration) | 1.7 to 2.05 | 1.752 to 1.803 | ff_hot, ss_cold | extracted core | met |
+| supply_ripple: code move under 50 mV ripple, three cases | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | extracted core | met |
+| energy: per quadrant conversion | at most 24 pJ | 19.9 pJ | tt | extracted core | met |
+| idle_current: clock stopped | at most 1000 nA | 264 nA | ff_hot | extracted core | met |
 | dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | none | | model | not built, pending |
 | model_agreement | at most 1 LSB | none | | model | not built, pending |
 | logic_bench, logic_reset | 0 | none | | logic | not built around the model, pending |
 | flow_*: slack, derate, route | | none | | flow | not built, pending |
-| energy_stretch (stretch) | at most 12 pJ | 17.2 pJ | tt | schematic | missed |
-| noise_stretch (stretch, estimate from .noise) | at most 0.5 LSB | 0.031 LSB | ff_hot | schematic | met |
+| energy_stretch (stretch) | at most 12 pJ | 19.9 pJ | tt | extracted core | missed |
+| noise_stretch (stretch, estimate from .noise) | at most 0.5 LSB | 0.41 LSB | ff_hot | extracted core and schematic comparator | met |
 
-The same run printed the figures below, which no row judges. The bias
-current's energy is printed apart from the row's energy.
+The project's own rows hold the covers of its design review. The table below
+gives them from the same sign-off run.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| dark_end: fitted code at zero photodiode signal | at least 1 | 9.3 | ff_hot | met |
+| over_range, over_range_right: a strip above full scale | 255 | 255 | every corner | met |
+| gate_drift: held CTA gate over a transfer | within 1 mV | 1.05 mV | ss_cold | missed, pending |
+| pedestal: on the joined array top | within 3 SAR steps | -1.24 | ss_cold | met |
+| advanced_select: gain change, selects 1 ns early | within 1% | 0.18% | ss_cold | met |
+| group_top_dip, drain_dip: lowest over a transfer | at least -100 mV | -40 mV | ss_cold | met |
+
+The same run printed the figures below, which no row judges.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fit strip 0.06 V, left / right code | 34 / 34 | 23 / 25 | 41 / 41 |
-| fit strip 0.34 V, left / right code | 214 / 214 | 204 / 204 | 219 / 219 |
-| main pattern, left / right code | 67 / 188 | 58 / 179 | 73 / 194 |
-| dark / over-range code, left | 0 / 255 | 0 / 255 | 1 / 255 |
-| energy per quadrant (row) / bias energy (apart) | 17.2 / 1.53 pJ | 14.6 / 1.38 pJ | 23.8 / 1.68 pJ |
-| idle current | 48 nA | 55 nA | 279 nA |
-| CTA pedestal | 1.66 steps | 0.76 steps | 2.31 steps |
-| CTA bend against the fit line | 0.044 step | 0.185 step | 0.049 step |
-| slope trim code (span over step) | 3 (1.016) | 1 (0.981) | 7 (0.991) |
+| fit strip 0.06 V, left code | 49 | 49 | 47 |
+| fit strip 0.34 V, left code | 221 | 220 | 221 |
+| main pattern, left / right code | 80 / 198 | 79 / 195 | 80 / 196 |
+| dark / over-range code, left (range bench) | 11 / 255 | 12 / 255 | 10 / 255 |
+| energy per quadrant / bias energy apart | 19.9 / 1.53 pJ | 17.7 / 1.38 pJ | 23.3 / 1.68 pJ |
+| idle current | 51 nA | 58 nA | 264 nA |
+| CTA pedestal | -1.05 steps | -1.24 steps | -0.86 steps |
+| CTA bend against the fit line | 0.10 step | 0.14 step | 0.08 step |
+| floating drain after a transfer (open) | -106 mV | -133 mV | -81 mV |
+| noise estimate, comparator part / total | 0.36 / 0.37 LSB | 0.33 / 0.33 LSB | 0.41 / 0.41 LSB |
+| slope trim code (span over step), make trim | 4 (1.006) | 1 (1.007) | 7 (1.046) |
 
-The photodiode is a bench model whose light is scaled at each corner so that
-the 0.34 V fit strip gives 0.34 V on the column line. The reference of each
+The drawn core measures 24,378 um2 (core.area_um2) and carries 1,660 fF of
+extracted wiring capacitance in all (core.wiring_fF), from the core's
+sign-off run. Its DRC (KLayout and Magic) and LVS are clean, and the planted
+layout fault unit_bottom_slip is caught by LVS. The picture below is drawn
+from the GDS by `make layout-png`.
+
+![Drawn core](doc/core_layout.png)
+
+The photodiode is a bench model whose light is scaled by process so that
+the 0.34 V fit strip gives about 0.34 V on the column. The reference of each
 pixel is its photodiode difference at the two sampling instants, so the
-follower's error is judged. The over-range strip is 0.46 V, because the
-measured gain of about 1.87 puts full scale near 0.41 V. The dark strip is
-the first strip after reset, and codes 0 to 2.
-
-The two plots below were drawn by `make plots` (tools/plot_datasheet.py)
-from the same sign-off run, from the schematic: the CTA transfer on the core
-at the three corners, and the codes of the fit strips and the main pattern
-against their references.
+follower's error is judged. The two plots below were drawn by `make plots`
+(tools/plot_datasheet.py) from the same sign-off run: the CTA transfer on
+the extracted core at the three corners, and the codes of the fit strips
+and the main pattern against their references.
 
 ![CTA transfer](doc/cta_transfer.png)
 ![Column codes](doc/column_codes.png)
@@ -87,19 +109,25 @@ Two commands do all set-up and work on a fresh machine of the project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic and the trim table from source, then converts the column at the typical corner and prints its codes (the main job) |
-| `make test` | unit tests, the sequencer's self-checking test, the synthesis check, `signoff run signoff/mbaquad.toml`, and the pending list |
+| `make` | builds the logic, the drawn core and the trim table from source, then converts the column once at the typical corner with no mismatch sample and prints its codes (the main job) |
+| `make test` | unit tests, the sequencer's self-checking test, the synthesis check, `signoff run` on signoff/core.toml and signoff/mbaquad.toml, and the pending list |
 
-`bash .ci/run` installs what is missing and runs `make test`. `make trim`
-renews the committed trim table in data/, and `make plots` (which needs
-matplotlib) redraws the plots in doc/ from the last sign-off run.
+On this 8-core machine the main job takes about 13 minutes on a fresh clone,
+estimated from its steps in the sign-off runs (the trim table about 5
+minutes on three cores, the column at tt about 7 minutes on one); it says
+what it runs before each long step, and the job count comes from the Makefile
+(`JOBS`, by default the number of cores). `bash .ci/run` installs what is
+missing and runs `make test`. `make trim` renews the committed trim table
+in data/, `make plots` (which needs matplotlib) redraws the plots in doc/
+from the last sign-off run, `make layout-png` redraws the core's picture,
+and `make crossed` runs the crossed corners recorded in the design notes.
 
 The project needs these tools, all on the machine image: `signoff` (the
 project's sign-off), ngspice 45 with the Icarus link of d_cosim, Icarus
-Verilog 13, Yosys with read_slang, Python 3 with pytest, and the sky130A kit
-under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off; `SIGNOFF OPEN` means that every failure stands on
-`signoff/pending`, which `make test` prints.
+Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, Python 3 with
+pytest, and the sky130A kit under `$PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
+every failure stands on `signoff/pending`, which `make test` prints.
 
 ## 4. Contents
 
@@ -107,28 +135,35 @@ signed off; `SIGNOFF OPEN` means that every failure stands on
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: pixel, rowdrive, cta, qarray, core, inmux, vth, cmp, sink |
 | column/mbaquad.spice | the column netlist that the column-level benches include |
+| layout/core.tcl | the drawn core, a Magic script from the kit's device generators |
 | rtl/ | the sequencer (synthesisable SystemVerilog) and its d_cosim wrapper |
-| benches/ | ngspice decks: column, cta, ripple, idle, noise, trim, and the shared fixture and photodiode |
-| tools/ | the column and ripple reports (fit and error), the trim search and the trim table |
-| tests/ | unit tests of the tools, the sequencer test, planted faults |
+| benches/ | ngspice decks: column, range, cta, ripple, threshold, idle, noise, trim, the shared fixture, photodiode and measure lines |
+| tools/ | the column and ripple reports, the trim search and table, the CPU table, the plots |
+| tests/ | unit tests of the tools and measure lines, the sequencer test, planted faults, test inputs |
 | data/ | the trim table (generated by `make trim`) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes |
+| signoff/ | the sign-off configurations of the column and the drawn core, the locked limits and the pending list |
+| crossings/ | the crossed-corner configuration run by `make crossed` |
+| doc/ | datasheet, design review, design notes, plots |
 
 ## 5. CPU time
 
-The table below gives the ngspice analysis time of each bench run in the
-same sign-off run, on 8 cores shared by up to 8 runs, against the plan's
-budget of 0.7 CPU-minutes a strip. The spec check took 533 s of wall time.
+The reference R is the ngspice analysis time of benches/cta.sp at tt on the
+landed commit 26866a2, run alone on this machine: 155 s. The table below
+gives the analysis time of every run of the same sign-off run, summed by
+bench (`python3 tools/cpu_table.py build/signoff/core build/signoff/mbaquad
+--reference 155`). The runs shared 8 cores 8 at a time, which slows each
+run against R, which was measured alone: the cta bench on the extracted
+core took 214 s at tt in the sign-off run and 172 s with one other run
+beside it.
 
-| Bench | Runs | Strips a run | Seconds a run | Minutes a strip | Budget a strip |
-|---|---|---|---|---|---|
-| column | 3 corners, 8 mismatch samples | 5 | 212 to 238 | 0.71 to 0.79 | 0.7 |
-| ripple | 3 corners | 5 | 232 to 256 | 0.77 to 0.85 | 0.7 |
-| idle | 3 corners | 1 and a 3 us wait | 47 to 51 | | |
-| cta | 3 corners, and 3 more for the planted fault | 6 short strips | 61 to 63 | | |
-| noise | 3 corners | none | 0.14 to 0.15 | | |
-| trim (make build) | 3 corners | none | about 50 | | |
+CPU_TABLE
 
-The column and ripple benches run 10 to 20% over the budget a strip. A whole
-`.ci/run` took about 18 minutes on this 8-core machine.
+The whole sign-off took CPU_TOTAL, against 30 R. It is not met: a column strip costs
+about 0.6 R alone on the schematic and more on the extracted core, and the
+simulator options that would cut time points moved figures (design notes
+3.8). The cuts made are the mismatch samples at three strips instead of
+five, the over-range and dark strips in a bench of their own, and 70 fewer
+transistors in each core. A whole `.ci/run` took CI_TIME on this 8-core
+machine. Each bench's time-out is at least three times its longest run here
+scaled to a machine 1.73 times slower, so a slow machine fails on nothing
+but a hang; a 2-core machine of this speed needs about CI_TWO_CORE.
