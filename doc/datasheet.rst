@@ -126,9 +126,10 @@ so a dark quadrant's fitted code stays near 10 at every corner. The noise
 estimate is dominated by the comparator's input pair in its integration
 phase; the sampled kT/C terms are each about 0.02 LSB.
 
-The plots below were drawn by tools/plot_datasheet.py from the same
-sign-off run, on the extracted core, and the picture of the core from its
-GDS by tools/layout_png.py.
+The plots below were drawn by tools/plot_datasheet.py from a signoff sim
+run of the cta and column benches at the three corners at the same commit,
+which repeats the sign-off run's figures, on the extracted core, and the
+picture of the core from its GDS by tools/layout_png.py.
 
 .. image:: cta_transfer.png
 

@@ -95,10 +95,12 @@ from the GDS by `make layout-png`.
 The photodiode is a bench model whose light is scaled by process so that
 the 0.34 V fit strip gives about 0.34 V on the column. The reference of each
 pixel is its photodiode difference at the two sampling instants, so the
-follower's error is judged. The two plots below were drawn by `make plots`
-(tools/plot_datasheet.py) from the same sign-off run: the CTA transfer on
-the extracted core at the three corners, and the codes of the fit strips
-and the main pattern against their references.
+follower's error is judged. The two plots below were drawn by
+tools/plot_datasheet.py from `signoff sim signoff/mbaquad.toml cta column
+--corner tt,ss_cold,ff_hot --samples 0 --out build/plots` at the same
+commit as the sign-off run, whose figures it repeats exactly: the CTA
+transfer on the extracted core at the three corners, and the codes of the
+fit strips and the main pattern against their references.
 
 ![CTA transfer](doc/cta_transfer.png)
 ![Column codes](doc/column_codes.png)
@@ -156,9 +158,24 @@ run against R, which was measured alone: the cta bench on the extracted
 core took 214 s at tt in the sign-off run and 172 s with one other run
 beside it.
 
-CPU_TABLE
+| Bench | Configuration | Runs | Strips a run | Seconds | R |
+|---|---|---|---|---|---|
+| column | mbaquad | 3 corners, 8 mismatch samples | 3 | 5,864 | 37.8 |
+| range | mbaquad | 3 corners | 2 | 962 | 6.2 |
+| ripple (signoff sim runs) | mbaquad | 3 corners | 6 | 3,260 | 21.0 |
+| cta | mbaquad | 3 corners | 8 short strips | 663 | 4.3 |
+| cta, planted fault | mbaquad | 3 corners | 8 short strips | about 660 | about 4.3 |
+| idle | mbaquad | 3 corners | 1 and a 3 us wait | 605 | 3.9 |
+| noise | mbaquad | 3 corners | none | 2 | 0.0 |
+| cta | core | 3 corners | 8 short strips | 568 | 3.7 |
+| all | | 29 | | about 12,580 | about 81 |
 
-The whole sign-off took CPU_TOTAL, against 30 R. It is not met: a column strip costs
+The ripple row comes from the bench's own runs beside the sign-off run,
+since the sign-off run had a five-strip ripple bench that was then
+reverted (design notes 3.10), and the fault's reruns of the cta bench are
+taken as the cta bench's own time; the trim search in the build and the
+threshold bench, which no row uses, are not counted. The whole sign-off
+took about 81 R, against 30 R. It is not met: a column strip costs
 about 0.6 R alone on the schematic and more on the extracted core, and the
 simulator options that would cut time points moved figures (design notes
 3.8). The cuts made are the mismatch samples at three strips instead of
@@ -166,4 +183,5 @@ five, the over-range and dark strips in a bench of their own, and 70 fewer
 transistors in each core. A whole `.ci/run` took CI_TIME on this 8-core
 machine. Each bench's time-out is at least three times its longest run here
 scaled to a machine 1.73 times slower, so a slow machine fails on nothing
-but a hang; a 2-core machine of this speed needs about CI_TWO_CORE.
+but a hang. A 2-core machine of this speed would need about 115 minutes,
+from 81 R of simulation on two cores and the build.
