@@ -88,7 +88,7 @@ plots:
 CROSSED = ss_high_cold,ff_low_hot,ss_low_hot,ff_high_cold,ss_cold_passives_low,ff_hot_passives_high
 
 crossed: rtl
-	$(SIGNOFF) sim crossings/corners.toml cta trim --corner $(CROSSED) --samples 0 \
+	$(SIGNOFF) sim crossings/corners.toml cta threshold trim --corner $(CROSSED) --samples 0 \
 	    -j $(JOBS) --out build/crossed
 
 # ---------------------------------------------------------------- tests

@@ -124,6 +124,7 @@ another run is named.
    Cause: once the select opens, the kick falls and the isolated drain is
    pulled to -0.16 to -0.18 V through the drain-to-well junction; the off
    selects then see about 0.18 V of gate drive through the conversion.
+   On the extracted core the dip is -81 to -133 mV (sign-off run).
    Open: the fix needs the kick to fall while the select is still closed,
    or a drain reset after the transfer, both a change of the drawn core.
    The quadrant errors include the effect.
@@ -386,3 +387,44 @@ passives of ss_cold and ff_hot. The photodiode's light follows the process
    low passives (1.29 mV); it is listed on the pending list. At ff,
    1.62 V, 85 C the 0.40 V strip reads 0.51 V on the column (the ff light
    at low supply) and bends by 0.84 SAR step above full scale.
+
+5.2 Comparator threshold
+   The table below gives the threshold bench (core extracted, selector,
+   VTH and comparator as schematics) at the same crossings, with
+   `signoff sim crossings/corners.toml threshold trim --corner CORNERS
+   --samples 0`. At 1.98 V the two phases are 1.93 V and 1.98 V.
+
+   ==================== ========= ============== ==============
+   Corner               Supply    Threshold      Shift, +50 mV
+   ==================== ========= ============== ==============
+   ss, 1.98 V, -20 C    1.93 V    0.58 mV        -0.02 mV
+   ff, 1.62 V, 85 C     1.62 V    0.40 mV        +0.16 mV
+   ss, 1.62 V, 85 C     1.62 V    0.38 mV        -0.04 mV
+   ff, 1.98 V, -20 C    1.93 V    0.45 mV        -0.05 mV
+   ss_cold, RC low      1.62 V    0.19 mV        +0.11 mV
+   ff_hot, RC high      1.93 V    0.60 mV        +0.04 mV
+   ==================== ========= ============== ==============
+
+   The supply moves the threshold by at most 0.16 mV (0.05 LSB) at every
+   crossing.
+
+5.3 Slope trim
+   The trim search of the same run chose the codes below; every span lies
+   within 3% of one SAR step, but the code sits at an end of the 3-bit
+   range at five of the six crossings, so the range has no margin left.
+
+   ==================== ====== ===============
+   Corner               Code   Span over step
+   ==================== ====== ===============
+   ss, 1.98 V, -20 C    0      1.018
+   ff, 1.62 V, 85 C     7      0.985
+   ss, 1.62 V, 85 C     0      1.016
+   ff, 1.98 V, -20 C    7      0.983
+   ss_cold, RC low      6      1.017
+   ff_hot, RC high      0      1.022
+   ==================== ====== ===============
+
+   Nothing stopped working at a crossing. Two findings are listed on the
+   pending list: the gate drift above 1 mV of note 5.1, and the trim range,
+   which also ends at ff_hot itself (code 7, span 1.046 on the extracted
+   core).

@@ -224,7 +224,8 @@ bench and held by no row.
      - high
      - Both row offset lines come from the sequencer, B3 at row clock 8 and
        B4 at row clock 11. The drain left floating after the transfer still
-       falls to about -0.17 V (design notes 1.18), which stays open.
+       falls to -81 to -133 mV on the extracted core (design notes 1.18),
+       which stays open.
      - group_top_dip and drain_dip (at least -100 mV over a transfer, every
        corner); dip_floating_mv printed, not judged.
    * - C-6

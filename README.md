@@ -151,37 +151,36 @@ every failure stands on `signoff/pending`, which `make test` prints.
 
 The reference R is the ngspice analysis time of benches/cta.sp at tt on the
 landed commit 26866a2, run alone on this machine: 155 s. The table below
-gives the analysis time of every run of the same sign-off run, summed by
-bench (`python3 tools/cpu_table.py build/signoff/core build/signoff/mbaquad
---reference 155`). The runs shared 8 cores 8 at a time, which slows each
-run against R, which was measured alone: the cta bench on the extracted
-core took 214 s at tt in the sign-off run and 172 s with one other run
-beside it.
+gives the analysis time of every run of the final `.ci/run` (a fresh clone
+of commit 4ea888c, empty HOME), summed by bench with `python3
+tools/cpu_table.py build/signoff/core build/signoff/mbaquad --reference
+155`, and the planted fault's reruns from its own logs. The runs shared 8
+cores 8 at a time, which slows each run against R, measured alone: the cta
+bench on the extracted core took 192 s at tt in that run and 172 s with one
+other run beside it.
 
 | Bench | Configuration | Runs | Strips a run | Seconds | R |
 |---|---|---|---|---|---|
-| column | mbaquad | 3 corners, 8 mismatch samples | 3 | 5,864 | 37.8 |
-| range | mbaquad | 3 corners | 2 | 962 | 6.2 |
-| ripple (signoff sim runs) | mbaquad | 3 corners | 6 | 3,260 | 21.0 |
-| cta | mbaquad | 3 corners | 8 short strips | 663 | 4.3 |
-| cta, planted fault | mbaquad | 3 corners | 8 short strips | about 660 | about 4.3 |
-| idle | mbaquad | 3 corners | 1 and a 3 us wait | 605 | 3.9 |
+| column | mbaquad | 3 corners, 8 mismatch samples | 3 | 5,914 | 38.2 |
+| ripple | mbaquad | 3 corners | 6 | 3,372 | 21.8 |
+| range | mbaquad | 3 corners | 2 | 1,296 | 8.4 |
+| cta | mbaquad | 3 corners | 8 short strips | 592 | 3.8 |
+| cta, planted fault select_polarity_slip | mbaquad | 3 corners | 8 short strips | 698 | 4.5 |
+| idle | mbaquad | 3 corners | 1 and a 3 us wait | 578 | 3.7 |
 | noise | mbaquad | 3 corners | none | 2 | 0.0 |
-| cta | core | 3 corners | 8 short strips | 568 | 3.7 |
-| all | | 29 | | about 12,580 | about 81 |
+| cta | core | 3 corners | 8 short strips | 676 | 4.4 |
+| all | | 32 | | 13,128 | 84.7 |
 
-The ripple row comes from the bench's own runs beside the sign-off run,
-since the sign-off run had a five-strip ripple bench that was then
-reverted (design notes 3.10), and the fault's reruns of the cta bench are
-taken as the cta bench's own time; the trim search in the build and the
-threshold bench, which no row uses, are not counted. The whole sign-off
-took about 81 R, against 30 R. It is not met: a column strip costs
+The trim search in the build and the threshold bench, which no row uses,
+are not counted. The whole sign-off took 84.7 R against 30 R, so that
+figure is not met and stands on the pending list: a column strip costs
 about 0.6 R alone on the schematic and more on the extracted core, and the
 simulator options that would cut time points moved figures (design notes
 3.8). The cuts made are the mismatch samples at three strips instead of
 five, the over-range and dark strips in a bench of their own, and 70 fewer
-transistors in each core. A whole `.ci/run` took CI_TIME on this 8-core
-machine. Each bench's time-out is at least three times its longest run here
-scaled to a machine 1.73 times slower, so a slow machine fails on nothing
-but a hang. A 2-core machine of this speed would need about 115 minutes,
-from 81 R of simulation on two cores and the build.
+transistors in each core. The whole `.ci/run` took 2,669 s (44 minutes) on
+this 8-core machine and ended with SIGNOFF PASS for the core and SIGNOFF
+OPEN for the column. Each bench's time-out is at least three times its
+longest run here scaled to a machine 1.73 times slower, so a slow machine
+fails on nothing but a hang. A 2-core machine of this speed would need
+about two hours, from 85 R of simulation on two cores and the build.
