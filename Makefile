@@ -23,7 +23,7 @@ all: build column
 build: rtl synth layout $(TRIM)
 
 column: rtl
-	@echo "column: converting four strips at tt, one simulation (several minutes)"
+	@echo "column: converting three strips at tt, one simulation (several minutes)"
 	$(SIGNOFF) sim $(CONFIG) column --corner tt --samples 0 -j 1
 
 # ---------------------------------------------------------------- logic
@@ -66,10 +66,11 @@ layout-png: $(LAYOUT)
 	$(KLAYOUT_PYTHON) tools/layout_png.py $(LAYOUT) doc/core_layout.png --width 500
 
 # ---------------------------------------------------------------- trim
-# build/trim is regenerated from the trim bench at each corner; make trim
-# also renews the committed copies in data/.
+# build/trim is regenerated from the trim bench at each corner, which
+# simulates the extracted core; make trim also renews the committed copies
+# in data/.
 
-$(TRIM) &: cells/*.spice benches/trim.sp tools/trim_search.py tools/trim_table.py
+$(TRIM) &: cells/*.spice $(LAYOUT) benches/trim.sp tools/trim_search.py tools/trim_table.py
 	$(PYTHON) tools/trim_table.py --config $(CONFIG) --jobs $(JOBS)
 
 trim: $(TRIM)

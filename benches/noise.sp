@@ -18,7 +18,8 @@ mbaquad noise bench: temporal noise of the CTA transfer at the array top
 * the VTH precharge (kT over its 32 units), and the auto-zero (kT over the
 * 20-unit gate hold, times the gain of 2, averaged over four transfers).
 * The comparator's input noise comes from .noise in its integration phase,
-* integrated to 1 GHz, about the inverse of twice its integration time. None of these is a periodic noise analysis.
+* integrated to 1 GHz, about the inverse of twice its integration time.
+* None of these is a periodic noise analysis.
 * The default sparse solver: KLU gives wrong .noise results.
 
 .options sparse
@@ -36,8 +37,7 @@ VREFLOW  vrefl 0 0.4 ac 1
 
 * ------------------------------------------------------------ transfer state
 * AZ and CLAMP low, row 0 selected, tops joined, bits and offset lines
-* low. The pixel holds
-* both columns (AC ground).
+* low. The pixel holds both columns (AC ground).
 VAZ    az    0 0
 VCLAMP clamp 0 0
 VSEL0  selr0 0 {vdd}
