@@ -22,8 +22,9 @@ VSUPPLY supply 0 {vdd}
 
 * ------------------------------------------------------------ light
 * Target column differences V2 - V1 in volts: the 0.06 V and 0.34 V fit
-* strips and the main pattern. The dark and over-range strips run in the
-* range bench, so the mismatch samples carry only the strips the fit needs.
+* strips and the main pattern. The dark strip runs in the ripple bench and
+* the over-range strip in the idle bench, so the mismatch samples carry only
+* the strips the fit needs.
 XPD00 pd00 0 photodiode d0=0.06 d1=0.34 d2=0.02
 XPD01 pd01 0 photodiode d0=0.06 d1=0.34 d2=0.20
 XPD02 pd02 0 photodiode d0=0.06 d1=0.34 d2=0.28
@@ -42,26 +43,8 @@ tran 5n $&tstop
 let energy_from = tstart + 2*tstrip
 let energy_to   = tstart + 3*tstrip
 
-* ---------------------------------------------------------- sampling record
-let auto_zero   = v(xcolumn.auto_zero)
-let select_row0 = v(xcolumn.select_row0)
-let select_row1 = v(xcolumn.select_row1)
-let pd00 = v(pd00)
-let pd01 = v(pd01)
-let pd02 = v(pd02)
-let pd03 = v(pd03)
-let pd10 = v(pd10)
-let pd11 = v(pd11)
-let pd12 = v(pd12)
-let pd13 = v(pd13)
-let col0 = v(xcolumn.col0)
-let col1 = v(xcolumn.col1)
-let col2 = v(xcolumn.col2)
-let col3 = v(xcolumn.col3)
-set wr_singlescale
-set wr_vecnames
-wrdata column.data auto_zero select_row0 select_row1 pd00 pd01 pd02 pd03 pd10 pd11 pd12 pd13 col0 col1 col2 col3
 rusage time
 .endc
 .include $ROOT/benches/energy.spice
+.include $ROOT/benches/record.spice
 .end

@@ -109,9 +109,12 @@ XPB1 vdd vrefh rst1 psel1 pdb1 colb 0 pixel
 *   4: 0.34 0.30 0.32 0.28   5: 0.40 x4   6: as 2   7: as 4
 * Strip k's light falls in clocks 24 to 28 of strip k-1, when no row is
 * read. Kit junction and a photocurrent sized as in the column bench (18 fF
-* at the node, follower gain 0.8, a scale for each corner told apart by its
-* supply); the figures use the differences measured on the columns.
-.param light = {vdd < 1.7 ? 1.0 : (vdd > 1.9 ? 0.766 : 0.893)}
+* at the node, follower gain 0.8, a scale for each process read from the
+* kit's threshold shift of the follower's device, so that a crossed corner
+* keeps its process's light); the figures use the differences measured on
+* the columns.
+.param shift = {sw_vth0_sky130_fd_pr__nfet_01v8_lvt}
+.param light = {shift > 0.01 ? 1.0 : (shift < -0.01 ? 0.766 : 0.893)}
 .param amps  = {light*18f/0.8/window}
 
 .subckt lit PD VSS d1=0 d2=0 d3=0 d4=0 d5=0 d6=0 d7=0
@@ -154,7 +157,9 @@ set num_threads=1
 save v(vtop) v(cola) v(colb) v(xdut.xctaa.gate) v(xdut.xctab.gate)
 + v(xdut.xarray.t0) v(xdut.xarray.t1) v(xdut.xarray.t2) v(xdut.xarray.t3)
 + v(xdut.outa) v(xdut.outb)
-tran 0.5n $&tstop
+* A 2 ns step moved the gains by 0.2% at most against 0.5 ns, at 40% of
+* the time (design notes 3.12).
+tran 2n $&tstop
 
 * ---------------------------------------------------------- per strip
 * top: VTOP after averaging; step: SAR step; dcol: mean column difference;

@@ -321,6 +321,39 @@ another run is named.
    (select_polarity_slip); a slip in the drawn core is the layout fault's
    part, caught by LVS.
 
+3.12 Half-nanosecond step in the cta bench
+   Cause: the cta bench ran with a 0.5 ns maximum step, so its eight short
+   strips took 48,000 time points and about as long as the reference run;
+   with its fault reruns and the drawn core's configuration it was about a
+   seventh of the sign-off's CPU.
+   Fix: a 2 ns step. At tt on the extracted core (`signoff sim
+   signoff/mbaquad.toml cta --corner tt --samples 0`, one change each) the
+   figures below moved by less than the bench resolves; 5 ns moved the
+   pedestal and the 0.02 V transfer point by 2.4 mV and was not taken.
+
+   The table below compares the three steps in analysis time and figures.
+
+   ================ ======== ========= =========== ========== ===========
+   Step             Seconds  Gain max  Pedestal    Gate drift Transfer 2
+   ================ ======== ========= =========== ========== ===========
+   0.5 ns           81.8     1.7830    -1.046      0.521 mV   3.99 mV
+   2 ns             34.7     1.7850    -1.067      0.522 mV   4.13 mV
+   5 ns             18.8     1.7846    -0.986      0.538 mV   6.40 mV
+   ================ ======== ========= =========== ========== ===========
+
+   The simulator's device bypass (option bypass=1) on the 2 ns deck cut
+   a further 24% but moved the 0.02 V and 0.06 V transfer points by 3.4
+   and 2.2 mV, so it stays off.
+
+3.13 Range bench for two strips
+   Cause: the dark and over-range strips ran in a bench of their own at
+   three corners, while the ripple bench already opens with a dark strip
+   and the idle bench converted one dark strip before its clock stopped.
+   Fix: the ripple bench prints its dark strip's codes, the idle bench's
+   strip is the over-range strip (lit inside its own first clock), and the
+   range bench is gone. The rows over_range and over_range_right read the
+   idle bench.
+
 4. Limits missed on the way
 ===========================
 
@@ -352,6 +385,30 @@ figure, from the column or ripple bench on the schematic.
    ripple bench's three cases read 1 LSB at tt, ss_cold and ff_hot on the
    schematic (ripple bench alone). The row is met again; its figure on the
    extracted core is in the README's results.
+
+4.3 CPU of the whole sign-off (bar 30 R), missed
+   R is the analysis time of benches/cta.sp of commit 26866a2 at tt, run
+   alone on the machine that runs the sign-off. A column strip costs about
+   0.78 R on the extracted core (the column bench at tt, three strips,
+   194 s, against R = 82.7 s, both run alone on the same machine). The locked rows need
+   the column at three corners and eight mismatch samples, each with two
+   fit strips and the main strip: 33 strips, about 26 R before any other
+   bench. The bar therefore needs a strip about three times cheaper.
+   About 60% of a strip's time points lie within 2 ns of a clock edge,
+   where each logic edge is a breakpoint that restarts the step at a few
+   picoseconds, and 66% of the time is device evaluation of about 540
+   transistors; neither yields to the error tolerances (note 3.8).
+   Attempt 1: the mismatch samples carry three strips instead of five, and
+   the dark and over-range strips ran in a bench of their own. 84.7 R on
+   the extracted core (final run of the previous tree, R = 155 s).
+   Attempt 2: the row latches and the B4 delay line left the core (C-6),
+   70 transistors fewer per core.
+   Attempt 3: simulator options on the column bench (note 3.8); none cut
+   time points without moving figures.
+   Attempt 4: the cta bench at a 2 ns step (note 3.12) and the range
+   bench folded into the ripple and idle benches (note 3.13). The figure
+   of the final run is in the README's CPU table; the row stays on the
+   pending list with it.
 
 5. Crossed corners
 ==================

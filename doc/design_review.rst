@@ -283,7 +283,9 @@ bench and held by no row.
    * - C-13
      - On a machine four times slower CI timed out and failed.
      - high
-     - Fewer strips a run (the mismatch samples carry no over-range strip),
-       fewer devices in the core, time-outs from the slowest machine, and
-       the CPU measured in units of a reference run.
+     - Fewer strips a run (the mismatch samples carry no over-range strip,
+       the dark and over-range strips ride in the ripple and idle benches),
+       fewer devices in the core, the cta bench at a 2 ns step, time-outs
+       from the slowest machine, and the CPU measured in units of a
+       reference run. The 30 R bar is still missed (pending list).
      - The README's CPU table.

@@ -197,6 +197,20 @@ def test_range_run_prints_codes_without_fit(tmp_path):
     assert "quadrant_error_lsb" not in lines
 
 
+def test_one_strip_run_prints_its_codes(tmp_path):
+    plan = [0.46]
+    (tmp_path / "run.log").write_text(log_text(plan=plan))
+    (tmp_path / "column.data").write_text(wave_text(plan=plan))
+    script = os.path.join(os.path.dirname(__file__), "..", "tools", "column_report.py")
+    result = subprocess.run([sys.executable, script, "--directory", str(tmp_path),
+                             "--swing", str(SWING), "--strips", "over_range", "--fit", ""],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert int(lines["over_range_code_right"]) == 255
+    assert float(lines["over_range_reference_mv_right"]) == pytest.approx(460.0, abs=0.1)
+
+
 def test_code_line_after_progress_text_is_read():
     log = log_text().replace("quadrant_code strip=2 side=left",
                              "Reference value : 2.03e-05\rquadrant_code strip=2 side=left")

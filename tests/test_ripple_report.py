@@ -59,6 +59,24 @@ def test_clean_strip_is_the_reference(tmp_path):
     assert figures["code_shift_lsb"] == "3"
 
 
+def test_dark_strip_codes_are_printed(tmp_path):
+    codes = codes_with({})
+    codes[(0, "left")] = 11
+    codes[(0, "right")] = 9
+    status, figures = run(tmp_path, codes)
+    assert status == 0
+    assert figures["dark_code_left"] == "11"
+    assert figures["dark_code_right"] == "9"
+
+
+def test_missing_dark_strip_fails(tmp_path):
+    codes = codes_with({})
+    del codes[(0, "right")]
+    status, figures = run(tmp_path, codes)
+    assert status != 0
+    assert "code_shift_lsb" not in figures
+
+
 def test_unread_strips_do_not_count(tmp_path):
     # the dark strip 0 and the transition strip 2 are not cases
     status, figures = run(tmp_path, codes_with({(0, "left"): 9, (2, "right"): -7}))

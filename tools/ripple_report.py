@@ -2,7 +2,10 @@
 # -----------------------------------------------------------------------------
 # ripple_report.py -- code shift between clean and rippled strips
 # -----------------------------------------------------------------------------
-"""Reads a ripple run and prints the largest code move under ripple."""
+"""Reads a ripple run and prints the largest code move under ripple.
+
+The dark strip's codes are printed too: it opens the run at the corner's
+supply with no light, as the low end of the code range."""
 
 import argparse
 import os
@@ -27,6 +30,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--log", default="run.log")
+    parser.add_argument("--dark", type=int, default=0)
     parser.add_argument("--clean", type=int, default=1)
     parser.add_argument("--rippled", default="3:aligned,4:quarter,5:strobe")
     arguments = parser.parse_args(argv)
@@ -35,15 +39,20 @@ def main(argv=None):
         rippled = {}
         for item in arguments.rippled.split(","):
             strip, name = item.split(":")
-            if int(strip) == arguments.clean or int(strip) in rippled:
+            if int(strip) in (arguments.clean, arguments.dark) or int(strip) in rippled:
                 raise ValueError(f"strip {strip} named twice")
             rippled[int(strip)] = name
         with open(os.path.join(arguments.directory, arguments.log)) as handle:
             codes = read_codes(handle.read().splitlines())
         shifts = code_shift(codes, arguments.clean, rippled)
+        for side in SIDES:
+            if (arguments.dark, side) not in codes:
+                raise RecordError(f"no code for strip {arguments.dark} {side}")
     except (OSError, ValueError, RecordError) as error:
         print(f"ripple_report: {error}", file=sys.stderr)
         return 1
+    for side in SIDES:
+        print(f"dark_code_{side} = {codes[(arguments.dark, side)]}")
     for side in SIDES:
         print(f"clean_code_{side} = {codes[(arguments.clean, side)]}")
     for (strip, side), shift in sorted(shifts.items()):
