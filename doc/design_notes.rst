@@ -129,6 +129,13 @@ another run is named.
    or a drain reset after the transfer, both a change of the drawn core.
    The quadrant errors include the effect.
 
+1.19 Gate hold and kick sizes
+   Cause: a gate hold of 2 units lost 0.1 of gain, because the gate
+   followed the source through its gate-to-well capacitance; a kick of
+   2 units (0.12 V on the source) left 0.1 SAR step of bend at the 0.02 V
+   strip.
+   Fix: C_H of 20 units in one MIM and a kick of 4 units (about 0.2 V).
+
 2. Conversion path
 ==================
 
