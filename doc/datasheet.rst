@@ -93,13 +93,11 @@ the row's transfer, B3 at row clock 8 and B4 at row clock 11 (6 x 0.8 V).
 4. Characteristics
 ==================
 
-The table below gives the characteristics from the sign-off runs of
-2026-12-20 at commit 2fe9642 (make signoff: signoff run on
-signoff/core.toml and signoff/mbaquad.toml). In every figure the core is
+The table below gives the characteristics from the sign-off run of the
+final `.ci/run` of 2026-12-20 (a fresh clone of commit 84d2717: signoff run
+on signoff/core.toml and signoff/mbaquad.toml). In every figure the core is
 the extracted layout and the other blocks are schematics with estimated
-wire loads; none comes from the model, which is not built yet. The supply
-ripple figure comes from the ripple bench run at each corner on its own
-(signoff sim, commit 8a72f64).
+wire loads; none comes from the model, which is not built yet.
 
 ===================================  ===============  =====================  ==========
 Characteristic                       Limit            Extracted core         Corner
@@ -111,7 +109,7 @@ CTA voltage gain, each group top     1.7 to 2.05      1.752 to 1.803         all
 Code move under supply ripple        1 LSB            1 LSB                  all
 Energy per quadrant conversion       24 pJ            19.9 pJ                tt
 Bias energy per quadrant (apart)                      1.53 pJ                tt
-Idle current                         1000 nA          51 to 264 nA           all
+Idle current                         1000 nA          50 to 262 nA           all
 Input-referred noise (estimate)      0.5 LSB          0.33 to 0.41 LSB       all
 Drawn core area                                       24,378 um2
 Drawn core wiring capacitance                         1,660 fF in all
@@ -126,10 +124,9 @@ so a dark quadrant's fitted code stays near 10 at every corner. The noise
 estimate is dominated by the comparator's input pair in its integration
 phase; the sampled kT/C terms are each about 0.02 LSB.
 
-The plots below were drawn by tools/plot_datasheet.py from a signoff sim
-run of the cta and column benches at the three corners at the same commit,
-which repeats the sign-off run's figures, on the extracted core, and the
-picture of the core from its GDS by tools/layout_png.py.
+The plots below were drawn by tools/plot_datasheet.py from the same
+sign-off run, on the extracted core, and the picture of the core from its
+GDS by tools/layout_png.py.
 
 .. image:: cta_transfer.png
 
@@ -148,6 +145,6 @@ built yet and stand on the pending list of the sign-off configuration: the
 timed real-number model with its DNL and agreement rows, the logic bench
 around the model, the OpenROAD flow of the sequencer, and the planted faults
 in the model, the logic and the trim table. Also on that list: the held
-gate's drift of 1.05 mV at ss_cold against 1 mV, the floating drain after
+gate's drift of 1.06 mV at ss_cold against 1 mV, the floating drain after
 a transfer, the drain wiring over its budget, the slope trim at the end of
 its range at ff_hot, and the CPU of the whole sign-off.

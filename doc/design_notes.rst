@@ -413,9 +413,10 @@ figure, from the column or ripple bench on the schematic.
    Attempt 3: simulator options on the column bench (note 3.8); none cut
    time points without moving figures.
    Attempt 4: the cta bench at a 2 ns step (note 3.12) and the range
-   bench folded into the ripple and idle benches (note 3.13). The figure
-   of the final run is in the README's CPU table; the row stays on the
-   pending list with it.
+   bench folded into the ripple and idle benches (note 3.13): 66.0 R in
+   the final CI run of commit 84d2717 (R = 82.7 s, the runs sharing 8
+   cores), of which the column takes 38.3 R and the ripple bench 20.1 R.
+   The row stays on the pending list with that figure.
 
 5. Crossed corners
 ==================

@@ -30,14 +30,12 @@ to fit the swing.
 ## 2. Results
 
 The table below gives each row of the specification with its limit and its
-worst figure over the corners, from the sign-off runs `make signoff` (that
-is `signoff run signoff/core.toml` and `signoff run signoff/mbaquad.toml`)
-of 2026-12-20 at commit 2fe9642, except the supply ripple, which comes from
-`signoff sim signoff/mbaquad.toml ripple --corner C --samples 0` at each
-corner on the bench as it stands (commit 8a72f64). In every column-level
-figure the core (both CTAs and the quadrant array with their switches) is the
-extracted layout and the other blocks are schematics with estimated wire
-loads; no figure comes from a model, which is not built yet.
+worst figure over the corners, from the sign-off run inside the final
+`.ci/run` of 2026-12-20 (a fresh clone of commit 84d2717: `signoff run
+signoff/core.toml` and `signoff run signoff/mbaquad.toml`). In every
+column-level figure the core (both CTAs and the quadrant array with their
+switches) is the extracted layout and the other blocks are schematics with
+estimated wire loads; no figure comes from a model, which is not built yet.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -46,9 +44,9 @@ loads; no figure comes from a model, which is not built yet.
 | quadrant_error_mismatch: 8 fixed-seed mismatch samples | at most 3 LSB | 0.81 to 1.33 LSB | tt sample 5 | extracted core | met |
 | cta_gain: CTA gain at each group top, four a corner | 1.7 to 2.05 | 1.752 to 1.803 | ff_hot, ss_cold | extracted core | met |
 | cta_gain_drawn (core configuration) | 1.7 to 2.05 | 1.752 to 1.803 | ff_hot, ss_cold | extracted core | met |
-| supply_ripple: code move under 50 mV ripple, three cases | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | extracted core | met |
+| supply_ripple: code move under 50 mV ripple, three cases | at most 1 LSB | 1 LSB | every corner | extracted core | met |
 | energy: per quadrant conversion | at most 24 pJ | 19.9 pJ | tt | extracted core | met |
-| idle_current: clock stopped | at most 1000 nA | 264 nA | ff_hot | extracted core | met |
+| idle_current: clock stopped | at most 1000 nA | 262 nA | ff_hot | extracted core | met |
 | dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | none | | model | not built, pending |
 | model_agreement | at most 1 LSB | none | | model | not built, pending |
 | logic_bench, logic_reset | 0 | none | | logic | not built around the model, pending |
@@ -63,10 +61,10 @@ gives them from the same sign-off run.
 |---|---|---|---|---|
 | dark_end: fitted code at zero photodiode signal | at least 1 | 9.3 | ff_hot | met |
 | over_range, over_range_right: a strip above full scale | 255 | 255 | every corner | met |
-| gate_drift: held CTA gate over a transfer | within 1 mV | 1.05 mV | ss_cold | missed, pending |
-| pedestal: on the joined array top | within 3 SAR steps | -1.24 | ss_cold | met |
-| advanced_select: gain change, selects 1 ns early | within 1% | 0.18% | ss_cold | met |
-| group_top_dip, drain_dip: lowest over a transfer | at least -100 mV | -40 mV | ss_cold | met |
+| gate_drift: held CTA gate over a transfer | within 1 mV | 1.06 mV | ss_cold | missed, pending |
+| pedestal: on the joined array top | within 3 SAR steps | -1.25 | ss_cold | met |
+| advanced_select: gain change, selects 1 ns early | within 1% | 0.15% | ss_cold | met |
+| group_top_dip, drain_dip: lowest over a transfer | at least -100 mV | -44 mV | ff_hot | met |
 
 The same run printed the figures below, which no row judges.
 
@@ -75,12 +73,13 @@ The same run printed the figures below, which no row judges.
 | fit strip 0.06 V, left code | 49 | 49 | 47 |
 | fit strip 0.34 V, left code | 221 | 220 | 221 |
 | main pattern, left / right code | 80 / 198 | 79 / 195 | 80 / 196 |
-| dark / over-range code, left (range bench) | 11 / 255 | 12 / 255 | 10 / 255 |
+| dark code, left / right (ripple bench, strip 0) | 11 / 12 | 12 / 12 | 9 / 10 |
+| over-range code, left / right (idle bench) | 255 / 255 | 255 / 255 | 255 / 255 |
 | energy per quadrant / bias energy apart | 19.9 / 1.53 pJ | 17.7 / 1.38 pJ | 23.3 / 1.68 pJ |
-| idle current | 51 nA | 58 nA | 264 nA |
-| CTA pedestal | -1.05 steps | -1.24 steps | -0.86 steps |
-| CTA bend against the fit line | 0.10 step | 0.14 step | 0.08 step |
-| floating drain after a transfer (open) | -106 mV | -133 mV | -81 mV |
+| idle current | 50 nA | 56 nA | 262 nA |
+| CTA pedestal | -1.07 steps | -1.25 steps | -1.01 steps |
+| CTA bend against the fit line | 0.11 step | 0.16 step | 0.08 step |
+| floating drain after a transfer (open) | -110 mV | -121 mV | -89 mV |
 | noise estimate, comparator part / total | 0.36 / 0.37 LSB | 0.33 / 0.33 LSB | 0.41 / 0.41 LSB |
 | slope trim code (span over step), make trim | 4 (1.006) | 1 (1.007) | 7 (1.046) |
 
@@ -96,11 +95,10 @@ The photodiode is a bench model whose light is scaled by process so that
 the 0.34 V fit strip gives about 0.34 V on the column. The reference of each
 pixel is its photodiode difference at the two sampling instants, so the
 follower's error is judged. The two plots below were drawn by
-tools/plot_datasheet.py from `signoff sim signoff/mbaquad.toml cta column
---corner tt,ss_cold,ff_hot --samples 0 --out build/plots` at the same
-commit as the sign-off run, whose figures it repeats exactly: the CTA
-transfer on the extracted core at the three corners, and the codes of the
-fit strips and the main pattern against their references.
+tools/plot_datasheet.py (`make plots`) from the sign-off run of the final
+`.ci/run` above: the CTA transfer on the extracted core at the three
+corners, and the codes of the fit strips and the main pattern against their
+references.
 
 ![CTA transfer](doc/cta_transfer.png)
 ![Column codes](doc/column_codes.png)
@@ -150,37 +148,34 @@ every failure stands on `signoff/pending`, which `make test` prints.
 ## 5. CPU time
 
 The reference R is the ngspice analysis time of benches/cta.sp at tt on the
-landed commit 26866a2, run alone on this machine: 155 s. The table below
-gives the analysis time of every run of the final `.ci/run` (a fresh clone
-of commit 4ea888c, empty HOME), summed by bench with `python3
-tools/cpu_table.py build/signoff/core build/signoff/mbaquad --reference
-155`, and the planted fault's reruns from its own logs. The runs shared 8
-cores 8 at a time, which slows each run against R, measured alone: the cta
-bench on the extracted core took 192 s at tt in that run and 172 s with one
-other run beside it.
+landed commit 26866a2, run alone on this machine on 2026-12-20: 82.7 s
+(155 s on the machine of the previous figures, 268 s on the slowest one
+met). The table below gives the analysis time of every run of the
+sign-off in the final `.ci/run` (a fresh clone of commit 84d2717, empty
+HOME, CI=true), summed by bench with `python3 tools/cpu_table.py
+build/signoff/core build/signoff/mbaquad --reference 82.7`, and the
+planted fault's reruns from its own logs. The runs shared 8 cores 8 at a
+time, which slows each run against R, measured alone: the column bench at
+tt took 194 s alone and 268 to 328 s a run in the sign-off.
 
 | Bench | Configuration | Runs | Strips a run | Seconds | R |
 |---|---|---|---|---|---|
-| column | mbaquad | 3 corners, 8 mismatch samples | 3 | 5,914 | 38.2 |
-| ripple | mbaquad | 3 corners | 6 | 3,372 | 21.8 |
-| range | mbaquad | 3 corners | 2 | 1,296 | 8.4 |
-| cta | mbaquad | 3 corners | 8 short strips | 592 | 3.8 |
-| cta, planted fault select_polarity_slip | mbaquad | 3 corners | 8 short strips | 698 | 4.5 |
-| idle | mbaquad | 3 corners | 1 and a 3 us wait | 578 | 3.7 |
-| noise | mbaquad | 3 corners | none | 2 | 0.0 |
-| cta | core | 3 corners | 8 short strips | 676 | 4.4 |
-| all | | 32 | | 13,128 | 84.7 |
+| column | mbaquad | 3 corners, 8 mismatch samples | 3 | 3,167 | 38.3 |
+| ripple | mbaquad | 3 corners | 6 | 1,665 | 20.1 |
+| idle | mbaquad | 3 corners | 1 and a 3 us wait | 334 | 4.0 |
+| cta | mbaquad | 3 corners | 8 short strips | 117 | 1.4 |
+| cta, planted fault select_polarity_slip | mbaquad | 3 corners | 8 short strips | 84 | 1.0 |
+| noise | mbaquad | 3 corners | none | 1 | 0.0 |
+| cta | core | 3 corners | 8 short strips | 94 | 1.1 |
+| all | | 29 | | 5,462 | 66.0 |
 
-The trim search in the build and the threshold bench, which no row uses,
-are not counted. The whole sign-off took 84.7 R against 30 R, so that
-figure is not met and stands on the pending list: a column strip costs
-about 0.6 R alone on the schematic and more on the extracted core, and the
-simulator options that would cut time points moved figures (design notes
-3.8). The cuts made are the mismatch samples at three strips instead of
-five, the over-range and dark strips in a bench of their own, and 70 fewer
-transistors in each core. The whole `.ci/run` took 2,669 s (44 minutes) on
-this 8-core machine and ended with SIGNOFF PASS for the core and SIGNOFF
-OPEN for the column. Each bench's time-out is at least three times its
-longest run here scaled to a machine 1.73 times slower, so a slow machine
-fails on nothing but a hang. A 2-core machine of this speed would need
-about two hours, from 85 R of simulation on two cores and the build.
+The threshold and trim benches, which no row uses, do not run in the
+sign-off; the trim search of the build is not counted. The whole sign-off
+took 66.0 R against 30 R, so that figure is not met and stands on the
+pending list with its analysis (design notes 4.3): the column's 33 strips
+alone cost about 26 R run one at a time. The whole `.ci/run` took 1,064 s
+(18 minutes) and 96 CPU-minutes on this 8-core machine and ended with
+SIGNOFF PASS for the core and SIGNOFF OPEN for the column. Each bench's
+time-out is at least three times its longest run here scaled to a machine
+3.24 times slower (the ratio of the two reference runs), so a slow machine
+fails on nothing but a hang.
