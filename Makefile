@@ -13,7 +13,7 @@ JOBS     ?= $(shell nproc)
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl synth layout layout-png trim plots column crossed test unit rtl-test signoff pending clean
+.PHONY: all build rtl synth flow layout layout-png trim plots column crossed test unit rtl-test signoff pending clean
 
 # ---------------------------------------------------------------- main job
 # Builds everything, then converts the column at the typical corner.
@@ -45,6 +45,11 @@ SYNTH   = read_slang rtl/mbaquad_sequencer.sv; synth -top mbaquad_sequencer; che
 build/rtl/sequencer_synth.txt: rtl/mbaquad_sequencer.sv
 	@mkdir -p $(dir $@)
 	yosys -q -p '$(SYNTH)'
+
+# The sequencer through the stock OpenROAD flow into build/flow, on one
+# core; prints its slack, derate and route figures.
+flow:
+	sh tools/flow_run.sh
 
 # ---------------------------------------------------------------- layout
 # The drawn core, from the kit's device generators, into build/layout.

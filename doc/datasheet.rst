@@ -143,11 +143,15 @@ picture of the core from its GDS by tools/layout_png.py.
 The column converts at transistor level in ngspice at tt, ss_cold and
 ff_hot, with the sequencer running in Icarus inside the same simulation and
 the drawn core extracted. The core's own configuration passes DRC, LVS and
-its gain row at the three corners (SIGNOFF PASS). The parts below are not
+its gain row at the three corners (SIGNOFF PASS). The sequencer goes
+through the stock OpenROAD flow on sky130hd (``make flow``, 100 ns clock, 5%
+derate) and routes with no violation. Its worst slack on the extracted
+layout is 37.40 ns for setup and 0.156 ns for hold at the slow Liberty
+corner, and 38.95 ns and 0.229 ns at the fast one. The parts below are not
 built yet and stand on the pending list of the sign-off configuration: the
 timed real-number model with its DNL and agreement rows, the logic bench
-around the model, the OpenROAD flow of the sequencer, and the planted faults
-in the model, the logic and the trim table. Also on that list: the held
+around the model, and the planted faults in the model, the logic and the
+trim table. Also on that list: the held
 gate's drift of 1.05 mV at ss_cold against 1 mV, the floating drain after
 a transfer, the drain wiring over its budget, the slope trim at the end of
 its range at ff_hot, and the CPU of the whole sign-off.

@@ -34,7 +34,10 @@ worst figure over the corners, from the sign-off runs `make signoff` (that
 is `signoff run signoff/core.toml` and `signoff run signoff/mbaquad.toml`)
 of 2026-12-20 at commit 2fe9642, except the supply ripple, which comes from
 `signoff sim signoff/mbaquad.toml ripple --corner C --samples 0` at each
-corner on the bench as it stands (commit 8a72f64). In every column-level
+corner on the bench as it stands (commit 8a72f64), and the flow rows, which
+come from `signoff sim signoff/mbaquad.toml flow` (the sequencer through the
+stock OpenROAD flow, routed and extracted, timed at the slow and fast Liberty
+corners of the standard cells). In every column-level
 figure the core (both CTAs and the quadrant array with their switches) is the
 extracted layout and the other blocks are schematics with estimated wire
 loads; no figure comes from a model, which is not built yet.
@@ -52,7 +55,10 @@ loads; no figure comes from a model, which is not built yet.
 | dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | none | | model | not built, pending |
 | model_agreement | at most 1 LSB | none | | model | not built, pending |
 | logic_bench, logic_reset | 0 | none | | logic | not built around the model, pending |
-| flow_*: slack, derate, route | | none | | flow | not built, pending |
+| flow_setup_slow, flow_setup_fast: setup slack of the routed sequencer, 5% derate | at least 0 ns | 37.40 / 38.95 ns | slow / fast Liberty | OpenROAD flow | met |
+| flow_hold_slow, flow_hold_fast: hold slack of the routed sequencer, 5% derate | at least 0 ns | 0.156 / 0.229 ns | slow / fast Liberty | OpenROAD flow | met |
+| flow_derate: derate in the SDC that the flow's final timing read | at least 5% | 5% | | OpenROAD flow | met |
+| flow_route: violations left by the detailed router | 0 | 0 | | OpenROAD flow | met |
 | energy_stretch (stretch) | at most 12 pJ | 19.9 pJ | tt | extracted core | missed |
 | noise_stretch (stretch, estimate from .noise) | at most 0.5 LSB | 0.41 LSB | ff_hot | extracted core and schematic comparator | met |
 
