@@ -50,7 +50,10 @@ estimated wire loads; no figure comes from a model, which is not built yet.
 | dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | none | | model | not built, pending |
 | model_agreement | at most 1 LSB | none | | model | not built, pending |
 | logic_bench, logic_reset | 0 | none | | logic | not built around the model, pending |
-| flow_*: slack, derate, route | | none | | flow | not built, pending |
+| flow_setup_slow, flow_setup_fast: setup slack of the routed sequencer, 5% derate | at least 0 ns | 37.40 / 38.95 ns | slow / fast Liberty | OpenROAD flow | met |
+| flow_hold_slow, flow_hold_fast: hold slack of the routed sequencer, 5% derate | at least 0 ns | 0.156 / 0.229 ns | slow / fast Liberty | OpenROAD flow | met |
+| flow_derate: derate in the SDC that the flow's final timing read | at least 5% | 5% | | OpenROAD flow | met |
+| flow_route: violations left by the detailed router | 0 | 0 | | OpenROAD flow | met |
 | energy_stretch (stretch) | at most 12 pJ | 19.9 pJ | tt | extracted core | missed |
 | noise_stretch (stretch, estimate from .noise) | at most 0.5 LSB | 0.41 LSB | ff_hot | extracted core and schematic comparator | met |
 
