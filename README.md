@@ -115,11 +115,10 @@ Two commands do all set-up and work on a fresh machine of the project's kind:
 | `make` | builds the logic, the drawn core and the trim table from source, then converts the column once at the typical corner with no mismatch sample and prints its codes (the main job) |
 | `make test` | unit tests, the sequencer's self-checking test, the synthesis check, `signoff run` on signoff/core.toml and signoff/mbaquad.toml, and the pending list |
 
-On this 8-core machine the main job takes about 13 minutes on a fresh clone,
-estimated from its steps in the sign-off runs (the trim table about 5
-minutes on three cores, the column at tt about 7 minutes on one); it says
-what it runs before each long step, and the job count comes from the Makefile
-(`JOBS`, by default the number of cores). `bash .ci/run` installs what is
+On this 8-core machine the main job took 5 minutes 22 seconds on a fresh
+clone (`time make`, 2026-12-20: the trim table on three cores, then the
+column at tt on one). It says what it runs before each long step, and the
+job count comes from the Makefile (`JOBS`, by default the number of cores). `bash .ci/run` installs what is
 missing and runs `make test`. `make trim` renews the committed trim table
 in data/, `make plots` (which needs matplotlib) redraws the plots in doc/
 from the last sign-off run, `make layout-png` redraws the core's picture,
