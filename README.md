@@ -118,11 +118,12 @@ Two commands do all set-up and work on a fresh machine of the project's kind:
 On this 8-core machine the main job took 5 minutes 22 seconds on a fresh
 clone (`time make`, 2026-12-20: the trim table on three cores, then the
 column at tt on one). It says what it runs before each long step, and the
-job count comes from the Makefile (`JOBS`, by default the number of cores). `bash .ci/run` installs what is
-missing and runs `make test`. `make trim` renews the committed trim table
-in data/, `make plots` (which needs matplotlib) redraws the plots in doc/
-from the last sign-off run, `make layout-png` redraws the core's picture,
-and `make crossed` runs the crossed corners recorded in the design notes.
+job count comes from the Makefile (`JOBS`, by default the number of cores).
+`bash .ci/run` installs what is missing and runs `make test`. `make trim`
+renews the committed trim table in data/, `make plots` (which needs
+matplotlib) redraws the plots in doc/ from the last sign-off run, `make
+layout-png` redraws the core's picture, and `make crossed` runs the crossed
+corners recorded in the design notes.
 
 The project needs these tools, all on the machine image: `signoff` (the
 project's sign-off), ngspice 45 with the Icarus link of d_cosim, Icarus
