@@ -8,19 +8,21 @@ CONFIG    = signoff/mbaquad.toml
 CORNERS   = tt ss_cold ff_hot
 RTL       = rtl/mbaquad_sequencer.sv rtl/mbaquad_cosim.sv
 COSIM     = build/rtl/mbaquad_cosim.vvp
+MODEL_SV  = rtl/mbaquad_sequencer.sv model/mbaquad_column.sv model/mbaquad_model_run.sv
+MODEL     = build/model/mbaquad_model.vvp
 TRIM      = build/trim/trim.csv build/trim/trim.spice
 JOBS     ?= $(shell nproc)
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl synth layout layout-png trim plots column crossed test unit rtl-test signoff pending clean
+.PHONY: all build rtl model synth layout layout-png trim plots column crossed test unit rtl-test signoff pending clean
 
 # ---------------------------------------------------------------- main job
 # Builds everything, then converts the column at the typical corner.
 
 all: build column
 
-build: rtl synth layout $(TRIM)
+build: rtl model synth layout $(TRIM)
 
 column: rtl
 	@echo "column: converting three strips at tt, one simulation (several minutes)"
@@ -33,6 +35,16 @@ rtl: $(COSIM)
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s mbaquad_cosim $(RTL)
+
+# ---------------------------------------------------------------- model
+# The column model with the sequencer, for strips in Icarus; the model bench
+# compiles its own copy in its run folder.
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SV)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s mbaquad_model_run $(MODEL_SV)
 
 synth: build/rtl/sequencer_synth.txt
 

@@ -16,6 +16,7 @@ strip's column lines at the sampling instants. Any failed simulation, fit
 or missing figure ends the script with a non-zero status.
 """
 
+import argparse
 import math
 import os
 import re
@@ -335,7 +336,7 @@ def extracted(netlist_text):
     return re.search(r"\bxarray_t0\b", netlist_text) is not None
 
 
-def prepare(name, folder, header, netlist):
+def prepare(name, folder, header, netlist, cosim):
     deck = expand(DECKS[name].read_text())
     deck = deck.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
     if extracted(Path(netlist).read_text()):
@@ -345,12 +346,12 @@ def prepare(name, folder, header, netlist):
     # own .spiceinit: the kit's models want HSPICE-compatible parsing
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     if name == "column":
-        if not COSIM.is_file():
-            raise ModelError(f"{COSIM} is missing: run make rtl first")
+        if not cosim.is_file():
+            raise ModelError(f"{cosim} is missing: run make rtl first")
         link = folder / COSIM_LINK
         if link.is_symlink() or link.exists():
             link.unlink()
-        link.symlink_to(COSIM)
+        link.symlink_to(cosim.resolve())
 
 
 def check_log(text, log):
@@ -361,9 +362,9 @@ def check_log(text, log):
             raise ModelError(f"ngspice: {line.strip()} (see {log})")
 
 
-def simulate(name, base, header, netlist):
+def simulate(name, base, header, netlist, cosim=COSIM):
     folder = base / name
-    prepare(name, folder, header, netlist)
+    prepare(name, folder, header, netlist, cosim)
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
@@ -416,7 +417,10 @@ def column_differences(folder, supply):
 
 # ----------------------------------------------------------------------------- main
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cosim", type=Path, default=COSIM, help="compiled co-simulation wrapper")
+    arguments = parser.parse_args(argv)
     try:
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
@@ -431,7 +435,7 @@ def main():
         parameters, residual, drifts = fit_parameters(figures["cta"], figures["conversion"],
                                                       figures["threshold"], supply)
 
-        column_log, seconds["column"] = simulate("column", base, header, netlist)
+        column_log, seconds["column"] = simulate("column", base, header, netlist, arguments.cosim)
         transistors = transistor_codes(column_log)
         differences = column_differences(base / "column", supply)
 
