@@ -3,9 +3,10 @@ model column bench -- whole column at transistor level, main strip
 * model_column.sp -- the main pattern on the transistor column, one strip
 * -----------------------------------------------------------------------------
 * The column bench's fixture with a single strip: the main pattern lit
-* inside the strip's first clock. The logic prints the codes; the column
-* lines and sampling controls go to model_column.data for the differences
-* that the model is given.
+* inside the strip's first clock. The logic prints the codes. Each pixel's
+* column difference, the model's input, is read 1 ns ahead of the edges
+* that open the auto-zero and the group select, as in the model's cta
+* bench: the release itself moves the column by about 1.4 mV.
 * The model bench supplies the corner and the cells.
 
 .include $SIGNOFF_HEADER
@@ -19,7 +20,9 @@ model column bench -- whole column at transistor level, main strip
 .param strips = 1
 .param tstop  = {tstart + strips*tstrip + 2*tclk}
 .param tclockstop = {2*tstop}
-.csparam tstop = {tstop}
+.csparam tstop  = {tstop}
+.csparam tstart = {tstart}
+.csparam tclk   = {tclk}
 
 * ------------------------------------------------------------ fixture
 VSUPPLY supply 0 {vdd}
@@ -38,19 +41,18 @@ XPD13 pd13 0 photodiode d0=0.34
 
 .control
 set num_threads=1
-save v(xcolumn.auto_zero) v(xcolumn.select_row0) v(xcolumn.select_row1)
-+ v(xcolumn.col0) v(xcolumn.col1) v(xcolumn.col2) v(xcolumn.col3)
+save v(xcolumn.col0) v(xcolumn.col1) v(xcolumn.col2) v(xcolumn.col3)
 tran 5n $&tstop
 rusage time
-let auto_zero   = v(xcolumn.auto_zero)
-let select_row0 = v(xcolumn.select_row0)
-let select_row1 = v(xcolumn.select_row1)
-let col0 = v(xcolumn.col0)
-let col1 = v(xcolumn.col1)
-let col2 = v(xcolumn.col2)
-let col3 = v(xcolumn.col3)
-set wr_singlescale
-set wr_vecnames
-wrdata model_column.data auto_zero select_row0 select_row1 col0 col1 col2 col3
+foreach row 0 1
+  let t1 = tstart + (12*$row + 5.5)*tclk - 1n
+  let t2 = tstart + (12*$row + 11.5)*tclk - 1n
+  foreach column 0 1 2 3
+    meas tran first  find v(xcolumn.col$column) at=$&t1
+    meas tran second find v(xcolumn.col$column) at=$&t2
+    let difference = second - first
+    echo "difference$row$column = $&difference"
+  end
+end
 .endc
 .end

@@ -15,7 +15,10 @@ model conversion bench -- array weights, selector sharing, threshold and ramps
 * strobe). The first ramp runs from the falling edge of clock 4 to the
 * code clock. At 3300 ns the selector opens with the precharge and all
 * bits rise; it closes again at 3400 ns (sharing at about 31 steps) for a
-* second conversion from 3500 ns with the second ramp.
+* second conversion from 3500 ns with the second ramp, in which B4 falls
+* (clock 0), B3 and B2 fall (clock 1) and B4 rises again from about 3
+* steps (clock 2): B4's step at a lower level gives the top capacitance's
+* change with its voltage.
 * The model bench supplies the corner and the cells.
 
 .include $SIGNOFF_HEADER
@@ -40,9 +43,10 @@ VSTEP step 0 pwl(0 0 1900n 0 {1900n+e} {vdd} 3300n {vdd} {3300n+e} 0 3400n 0 {34
 +                4800n {vdd} {4800n+e} 0)
 VSELL sell 0 pwl(0 0 1900n 0 {1900n+e} {vdd} 3300n {vdd} {3300n+e} 0 3400n 0 {3400n+e} {vdd}
 +                4800n {vdd} {4800n+e} 0)
-VB4   b4   0 pwl(0 0 200n 0 {200n+e} {vdd} 2400n {vdd} {2400n+e} 0 3300n 0 {3300n+e} {vdd})
-VB3   b3   0 pwl(0 0 2000n 0 {2000n+e} {vdd})
-VB2   b2   0 pwl(0 0 2100n 0 {2100n+e} {vdd})
+VB4   b4   0 pwl(0 0 200n 0 {200n+e} {vdd} 2400n {vdd} {2400n+e} 0 3300n 0 {3300n+e} {vdd}
++                3500n {vdd} {3500n+e} 0 3700n 0 {3700n+e} {vdd})
+VB3   b3   0 pwl(0 0 2000n 0 {2000n+e} {vdd} 3600n {vdd} {3600n+e} 0)
+VB2   b2   0 pwl(0 0 2100n 0 {2100n+e} {vdd} 3600n {vdd} {3600n+e} 0)
 VB1   b1   0 pwl(0 0 2200n 0 {2200n+e} {vdd})
 VB0   b0   0 pwl(0 0 2300n 0 {2300n+e} {vdd})
 VEN   en   0 pwl(0 0 2450n 0 {2450n+e} {vdd} 3300n {vdd} {3300n+e} 0 3950n 0 {3950n+e} {vdd}
@@ -74,10 +78,14 @@ CWT   vth    0 5f
 CWR   ramp   0 10f
 CCMP  cmp_out 0 5f
 
+* The threshold takes a millivolt of switch charge at its release, which
+* the solver resolves only at a tight tolerance (0.9 mV off at the default).
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save v(vtop) v(xvth.vth_top)
-tran 1n 4900n
+tran 2n 4900n
 
 * ---------------------------------------------------------- array top
 meas tran droop_from  find v(vtop) at=300n
@@ -92,6 +100,8 @@ meas tran bit0_on     find v(vtop) at=2349n
 meas tran bit4_off    find v(vtop) at=2449n
 meas tran share2_open find v(vtop) at=3399n
 meas tran share2_shut find v(vtop) at=3499n
+meas tran low4_from   find v(vtop) at=3649n
+meas tran low4_to     find v(vtop) at=3749n
 echo "droop_from = $&droop_from"
 echo "droop_to = $&droop_to"
 echo "share_open_1 = $&share_open"
@@ -104,6 +114,8 @@ echo "bit2_on = $&bit2_on"
 echo "bit1_on = $&bit1_on"
 echo "bit0_on = $&bit0_on"
 echo "bit4_off = $&bit4_off"
+echo "low4_from = $&low4_from"
+echo "low4_to = $&low4_to"
 
 * ---------------------------------------------------------- threshold
 * VTH 1 ns before each strobe of both conversions (c = 0 to 12)

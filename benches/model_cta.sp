@@ -1,10 +1,14 @@
-model cta bench -- group tops and joined top of one core, six short strips
+model cta bench -- group tops and joined top of one core, seven short strips
 * ---------------------------------------------------------------------------
 * model_cta.sp -- CTA transfer of each group for the column model
 * ---------------------------------------------------------------------------
-* The cta bench's core, pixels and row drivers with its six transfer levels,
-* in strips of 26 clocks: both rows by the strip timing, averaging from
-* clock 24; the next strip's light falls in clocks 24 and 25. The array top
+* The cta bench's core, pixels and row drivers in strips of 26 clocks: both
+* rows by the strip timing, averaging from clock 24. Strip 0, the first
+* after idle, is lit inside its own first clock, as the column's first
+* strip; its row 0 starts the auto-zero from the idle gate and transfers
+* apart from later strips. Each row of it holds a low and a high pixel, so
+* that the offset and its slope can be told apart. Strips 1 to 6 carry the cta bench's six transfer
+* levels, each lit in clocks 24 and 25 of the strip before. The array top
 * carries the selector (open) and the comparator input's wire, as in the
 * column. Printed for each strip k and group j (T0 = A row 0, T1 = B row 0,
 * T2 = A row 1, T3 = B row 1): the group top before averaging (groupj_k),
@@ -20,9 +24,10 @@ model cta bench -- group tops and joined top of one core, six short strips
 .param tedge  = 1n
 .param tstrip = {26*tclk}
 .param tstart = 100n
-.param strips = 6
+.param strips = 7
 .param tstop  = {tstart + strips*tstrip}
 .param window = {2*tclk}
+.param first  = {0.6*tclk}
 .param toff3  = 8
 .param toff4  = 11
 .csparam tclk   = {tclk}
@@ -85,21 +90,22 @@ XPA1 vdd vrefh rst1 psel1 pda1 cola 0 pixel
 XPB1 vdd vrefh rst1 psel1 pdb1 colb 0 pixel
 
 * ------------------------------------------------------------ light
-* Column differences V2 - V1 in volts, strips 0 to 5 (pixel A0, B0, A1, B1),
-* as the cta bench:
-*   0: 0 0 0 0   1: 0.02 x4   2: 0.06 0.09 0.08 0.11   3: 0.20 x4
-*   4: 0.34 0.30 0.32 0.28   5: 0.40 x4
+* Column differences V2 - V1 in volts, strips 0 to 6 (pixel A0, B0, A1, B1):
+*   0: 0.06 0.34 0.34 0.06 (first strip)   1: 0 0 0 0   2: 0.02 x4
+*   3: 0.06 0.09 0.08 0.11     4: 0.20 x4   5: 0.34 0.30 0.32 0.28
+*   6: 0.40 x4
 * Photocurrent sized as in the column bench; the fits use the differences
 * measured on the columns.
 .param shift = {sw_vth0_sky130_fd_pr__nfet_01v8_lvt}
 .param light = {shift > 0.01 ? 1.0 : (shift < -0.01 ? 0.766 : 0.893)}
 .param amps  = {light*18f/0.8/window}
+.param early = {light*18f/0.8/first}
 
-.subckt lit PD VSS d1=0 d2=0 d3=0 d4=0 d5=0
+.subckt lit PD VSS d0=0 d2=0 d3=0 d4=0 d5=0 d6=0
 XJUNCTION VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=16 perim=16
 IPHOTO PD VSS pwl(0 0
-+ {tstart+0*tstrip+24*tclk} 0 {tstart+0*tstrip+24*tclk+tedge} {d1*amps}
-+ {tstart+0*tstrip+26*tclk-tedge} {d1*amps} {tstart+0*tstrip+26*tclk} 0
++ {tstart+0.2*tclk} 0 {tstart+0.2*tclk+tedge} {d0*early}
++ {tstart+0.2*tclk+first} {d0*early} {tstart+0.2*tclk+first+tedge} 0
 + {tstart+1*tstrip+24*tclk} 0 {tstart+1*tstrip+24*tclk+tedge} {d2*amps}
 + {tstart+1*tstrip+26*tclk-tedge} {d2*amps} {tstart+1*tstrip+26*tclk} 0
 + {tstart+2*tstrip+24*tclk} 0 {tstart+2*tstrip+24*tclk+tedge} {d3*amps}
@@ -107,13 +113,15 @@ IPHOTO PD VSS pwl(0 0
 + {tstart+3*tstrip+24*tclk} 0 {tstart+3*tstrip+24*tclk+tedge} {d4*amps}
 + {tstart+3*tstrip+26*tclk-tedge} {d4*amps} {tstart+3*tstrip+26*tclk} 0
 + {tstart+4*tstrip+24*tclk} 0 {tstart+4*tstrip+24*tclk+tedge} {d5*amps}
-+ {tstart+4*tstrip+26*tclk-tedge} {d5*amps} {tstart+4*tstrip+26*tclk} 0)
++ {tstart+4*tstrip+26*tclk-tedge} {d5*amps} {tstart+4*tstrip+26*tclk} 0
++ {tstart+5*tstrip+24*tclk} 0 {tstart+5*tstrip+24*tclk+tedge} {d6*amps}
++ {tstart+5*tstrip+26*tclk-tedge} {d6*amps} {tstart+5*tstrip+26*tclk} 0)
 .ends lit
 
-XLA0 pda0 0 lit d1=0.02 d2=0.06 d3=0.20 d4=0.34 d5=0.40
-XLB0 pdb0 0 lit d1=0.02 d2=0.09 d3=0.20 d4=0.30 d5=0.40
-XLA1 pda1 0 lit d1=0.02 d2=0.08 d3=0.20 d4=0.32 d5=0.40
-XLB1 pdb1 0 lit d1=0.02 d2=0.11 d3=0.20 d4=0.28 d5=0.40
+XLA0 pda0 0 lit d0=0.06 d2=0.02 d3=0.06 d4=0.20 d5=0.34 d6=0.40
+XLB0 pdb0 0 lit d0=0.34 d2=0.02 d3=0.09 d4=0.20 d5=0.30 d6=0.40
+XLA1 pda1 0 lit d0=0.34 d2=0.02 d3=0.08 d4=0.20 d5=0.32 d6=0.40
+XLB1 pdb1 0 lit d0=0.06 d2=0.02 d3=0.11 d4=0.20 d5=0.28 d6=0.40
 
 * ------------------------------------------------------------ loads
 * Column wire estimate 400 fF; the array top meets the open selector, whose
@@ -124,6 +132,10 @@ CWM   cmp_in 0 5f
 XMUX  vtop 0 0 0 cmp_in vdd 0 inmux
 
 * ------------------------------------------------------------ device
+* The group tops take a millivolt of switch charge at each release, which
+* the solver resolves only at a tight tolerance.
+.option reltol=1e-5
+
 XDUT cola colb clamp az selr0 selr1 trst avg off40 off41 off30 off31
 +    0 0 0 0 0 vtop vrefh vrefl vdd 0 core
 
@@ -176,9 +188,9 @@ end
 * ---------------------------------------------------------- column line
 * Creep of column A in the dark strip's first sample, 2.5 and 4.5 clocks
 * after the clamp release, and its level at the second sample.
-let te = tstart + 3.5*tclk - 1n
-let tl = tstart + 5.5*tclk - 1n
-let tr = tstart + 11.5*tclk - 1n
+let te = tstart + tstrip + 3.5*tclk - 1n
+let tl = tstart + tstrip + 5.5*tclk - 1n
+let tr = tstart + tstrip + 11.5*tclk - 1n
 meas tran creep_early find v(cola) at=$&te
 meas tran creep_late  find v(cola) at=$&tl
 meas tran reset_level find v(cola) at=$&tr

@@ -113,11 +113,13 @@ module mbaquad_column_model (
     real fit_supply, fit_reference_high, fit_reference_low;
     // column line: level at reset and the follower's creep after a release
     real column_reset, creep, creep_reference_ns;
-    // CTA transfer of each group
-    real pedestal [4], gain [4], bend [4], tail [4];
-    // joined array top and selector
+    // CTA transfer of each group, and its offset and slope in the first
+    // strip after power-up, whose row 0 auto-zero starts from the idle gate
+    real pedestal [4], gain [4], bend [4], tail [4], first_offset [4], first_slope [4];
+    // joined array top and selector; bit weights as charge, in volts on the
+    // top's capacitance at 0 V, which rises by top_curvature a volt
     real average_gain, average_offset, top_droop, mux_share, mux_offset;
-    real bit_weight [5];
+    real bit_weight [5], top_curvature;
     // threshold: start level and drop at each slope strobe, first ramp apart
     real vth_start_first, vth_start_later;
     real ramp_drop_first [SLOPE_STROBES+1], ramp_drop_later [SLOPE_STROBES+1];
@@ -137,6 +139,8 @@ module mbaquad_column_model (
             gain[k]     = value_of($sformatf("transfer_gain_%0d", k));
             bend[k]     = value_of($sformatf("transfer_bend_%0d", k));
             tail[k]     = value_of($sformatf("transfer_tail_%0d", k));
+            first_offset[k] = value_of($sformatf("first_offset_%0d", k));
+            first_slope[k]  = value_of($sformatf("first_slope_%0d", k));
         end
         average_gain   = value_of("average_gain");
         average_offset = value_of("average_offset");
@@ -145,6 +149,7 @@ module mbaquad_column_model (
         mux_offset     = value_of("mux_offset");
         for (int b = 0; b < 5; b++)
             bit_weight[b] = value_of($sformatf("bit_weight_%0d", b));
+        top_curvature = value_of("top_curvature");
         vth_start_first = value_of("vth_start_first");
         vth_start_later = value_of("vth_start_later");
         ramp_drop_first[0] = 0.0;
@@ -195,6 +200,9 @@ module mbaquad_column_model (
     // see the signal alone.
     bit      pixel_fresh [2] = '{1'b1, 1'b1};
     realtime release_time = 0.0;
+    int      strips       = 0;     // top resets since power-up
+    int      conversions  = 0;
+    int      ramps        = 0;
 
     function automatic real pixel_signal(input int row, input int column);
         case ({row[0], column[1:0]})
@@ -234,10 +242,12 @@ module mbaquad_column_model (
     endfunction
 
     function automatic real transfer(input int group, input real difference);
-        real width;
+        real width, top;
         width = tail[group];
-        return pedestal[group] + gain[group] * width *
-               (softplus((difference - bend[group]) / width) - softplus(-bend[group] / width));
+        top   = pedestal[group] + gain[group] * width *
+                (softplus((difference - bend[group]) / width) - softplus(-bend[group] / width));
+        if (strips == 1) top += first_offset[group] + first_slope[group] * difference;
+        return top;
     endfunction
 
     // ------------------------------------------------------------ array state
@@ -265,8 +275,19 @@ module mbaquad_column_model (
         return volts * dac_scale();
     endfunction
 
+    // the top's capacitance rises with its level, so charge and level differ
+    function automatic real charge_of(input real top);
+        return top + 0.5 * top_curvature * top * top;
+    endfunction
+
+    // root of charge = level + curvature level^2 / 2, in the form that
+    // stays exact as the curvature goes to zero
+    function automatic real level_of(input real charge);
+        return 2.0 * charge / (1.0 + $sqrt(1.0 + 2.0 * top_curvature * charge));
+    endfunction
+
     function automatic real top_volts(input int core);
-        if (selected[core]) return closed_top[core] + dac_volts(core);
+        if (selected[core]) return level_of(charge_of(closed_top[core]) + dac_volts(core));
         return open_top[core] + dac_volts(core) / (1.0 - mux_share);
     endfunction
 
@@ -287,10 +308,6 @@ module mbaquad_column_model (
     endfunction
 
     // ------------------------------------------------------------ strip and transfer
-    int conversions = 0;
-    int ramps       = 0;
-    int strips      = 0;
-
     always @(top_reset) begin
         if (rose(top_reset_was, top_reset)) begin
             for (int q = 0; q < 2; q++) begin
@@ -489,13 +506,13 @@ module mbaquad_column_model (
         for (int b = 4; b >= 0; b--) begin
             trial    = word;
             trial[b] = 1'b1;
-            if (!(top + word_volts(trial) - threshold > comparator_threshold)) word = trial;
+            if (!(level_of(charge_of(top) + word_volts(trial)) - threshold > comparator_threshold)) word = trial;
         end
         count   = 3'd0;
         flipped = 1'b0;
         for (int k = 1; k <= SLOPE_STROBES && !flipped; k++) begin
             drop = first ? ramp_drop_first[k] : ramp_drop_later[k];
-            if (top + word_volts(word) - (threshold - drop) > comparator_threshold) begin
+            if (level_of(charge_of(top) + word_volts(word)) - (threshold - drop) > comparator_threshold) begin
                 count   = 3'(SLOPE_STROBES - k);
                 flipped = 1'b1;
             end

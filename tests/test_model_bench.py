@@ -23,8 +23,7 @@ case "$2" in
   cta.sp)        cat '{CASES / "model_cta_known.log"}' ;;
   conversion.sp) cat '{CASES / "model_conversion_known.log"}' ;;
   threshold.sp)  cat '{CASES / "model_threshold_known.log"}' ;;
-  column.sp)     cat '{column_log}'
-                 cp '{CASES / "model_column_known.data"}' model_column.data ;;
+  column.sp)     cat '{column_log}' ;;
 esac
 {extra}
 """)
@@ -58,9 +57,11 @@ def test_known_logs_give_the_known_error(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result)
-    assert values["model_code_left"] == "62" and values["model_code_right"] == "177"
+    # first strip: the quadrant means rise by 1.05 and 2.1 mV, to 62.42
+    # and 178.27 codes
+    assert values["model_code_left"] == "62" and values["model_code_right"] == "178"
     assert values["transistor_code_left"] == "63" and values["transistor_code_right"] == "175"
-    assert values["code_error_lsb"] == "2"
+    assert values["code_error_lsb"] == "3"
     assert float(values["column_difference_mv_03"]) == pytest.approx(360.0, abs=1e-3)
     deck = (tmp_path / "column" / "column.sp").read_text()
     assert "$ROOT" not in deck and "$SIGNOFF" not in deck
@@ -68,7 +69,7 @@ def test_known_logs_give_the_known_error(tmp_path):
     assert (tmp_path / "column" / "mbaquad_cosim.vvp").is_symlink()
 
 
-@pytest.mark.parametrize("left, right, error", [(65, 178, 3), (62, 173, 4), (62, 177, 0)])
+@pytest.mark.parametrize("left, right, error", [(65, 179, 3), (62, 174, 4), (62, 178, 0)])
 def test_worse_side_in_either_order(tmp_path, left, right, error):
     log = tmp_path / "column.log"
     log.write_text((CASES / "model_column_known.log").read_text()
@@ -87,6 +88,15 @@ def test_simulator_error_fails(tmp_path):
 def test_failed_measure_fails(tmp_path):
     result = run_script(tmp_path, extra="echo ' meas tran top find v(vtop) at=2.5e-6 failed!'")
     assert result.returncode != 0
+
+
+def test_missing_difference_fails(tmp_path):
+    log = tmp_path / "column.log"
+    log.write_text("\n".join(line for line in (CASES / "model_column_known.log").read_text().splitlines()
+                             if not line.startswith("difference12")) + "\n")
+    result = run_script(tmp_path, column_log=log)
+    assert result.returncode != 0
+    assert "code_error_lsb" not in result.stdout
 
 
 def test_missing_code_fails(tmp_path):

@@ -139,6 +139,15 @@ def test_creep_cancels_under_the_sequencer_timing(program, tmp_path):
     assert quadrant(codes) == expected()
 
 
+def test_top_curvature_shrinks_the_steps_above_zero(program, tmp_path):
+    # a capacitance rising 10% a volt: the DAC's charge lifts the top less,
+    # so the SAR keeps more bits and the codes fall
+    _, codes = run(program, parameters(tmp_path, top_curvature=0.1))
+    curved = quadrant(codes)
+    assert all(curved[side] < expected()[side] for side in curved)
+    assert all(expected()[side] - curved[side] < 40 for side in curved)
+
+
 def test_comparator_threshold_sign(program, tmp_path):
     # a positive threshold lets the top rise further before a bit is cleared
     _, codes = run(program, parameters(tmp_path, comparator_threshold=0.006))
@@ -155,6 +164,20 @@ def test_only_the_first_conversion_takes_the_first_ramp(program, tmp_path):
     _, codes = run(program, path, extra=["+strips=2"])
     assert quadrant(codes, 0) == {"left": 60, "right": 177}
     assert quadrant(codes, 1) == expected()
+
+
+def test_first_offset_moves_only_the_first_strip(program, tmp_path):
+    # +50 mV on group 0 (row 0, first column of each core) lifts each
+    # quadrant mean by 12.5 mV in the first strip alone; the slope on group 3
+    # is 0.1 of 0.14 V and 0.34 V
+    path = parameters(tmp_path, first_offset_0=0.05, first_slope_3=0.1)
+    _, codes = run(program, path, extra=["+strips=2"])
+    plain = expected()
+    assert quadrant(codes, 0) == {"left": ideal_code(0.194 + 0.0125 + 0.014 / 4),
+                                  "right": ideal_code(0.555 + 0.0125 + 0.034 / 4)}
+    assert quadrant(codes, 0)["left"] - plain["left"] == 5
+    assert quadrant(codes, 0)["right"] - plain["right"] == 7
+    assert quadrant(codes, 1) == plain
 
 
 # ------------------------------------------------------------ parameter file

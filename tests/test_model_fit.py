@@ -116,7 +116,40 @@ def test_known_logs_give_the_known_parameters():
     assert parameters["ramp_drop_first_4"] == pytest.approx(0.0125)
     assert parameters["comparator_threshold"] == 0.0
     assert parameters["creep_volts"] == 0.0
+    assert [parameters[f"first_offset_{group}"] for group in range(4)] == pytest.approx(
+        [0.002, 0.002, -0.001, -0.001], abs=1e-6)
+    assert [parameters[f"first_slope_{group}"] for group in range(4)] == pytest.approx(
+        [0.01, 0.01, 0.0, 0.0], abs=1e-5)
+    assert parameters["top_curvature"] == pytest.approx(0.0, abs=1e-9)
     assert residual < 1e-9 and drifts == {"first": 0.0, "later": 0.0}
+
+
+def level_of(charge, curvature):
+    return 2 * charge / (1 + math.sqrt(1 + 2 * curvature * charge))
+
+
+@pytest.mark.parametrize("curvature", [0.015, -0.015])
+def test_top_curvature_known_answer(curvature):
+    # the same B4 charge (0.4 V at 0 V) from 0.775 V down and from 0.075 V up
+    conversion = figures("conversion")
+    high = 0.775
+    low = level_of(model_bench.charge(high, curvature) - 0.4, curvature)
+    conversion["bit0_on"], conversion["bit4_off"] = high, low
+    conversion["low4_from"] = 0.075
+    conversion["low4_to"] = level_of(model_bench.charge(0.075, curvature) + 0.4, curvature)
+    assert model_bench.top_curvature(conversion) == pytest.approx(curvature, rel=1e-6)
+    assert model_bench.bit_weights(conversion, curvature)[4] == pytest.approx(0.4, rel=1e-9)
+
+
+def test_top_curvature_needs_two_levels():
+    conversion = figures("conversion")
+    conversion["low4_from"], conversion["low4_to"] = conversion["bit4_off"], conversion["bit0_on"]
+    with pytest.raises(model_bench.ModelError):
+        model_bench.top_curvature(conversion)
+    conversion = figures("conversion")
+    conversion["low4_from"], conversion["low4_to"] = conversion["low4_to"], conversion["low4_from"]
+    with pytest.raises(model_bench.ModelError):
+        model_bench.top_curvature(conversion)
 
 
 def test_swapped_bits_fail():

@@ -12,7 +12,8 @@ selector's charge sharing and the threshold with both ramps
 (benches/model_threshold.sp). The transistor column converts the main
 pattern in one strip (benches/model_column.sp); the model, driven by the
 sequencer in Icarus, converts the column differences measured on that
-strip's column lines at the sampling instants. Any failed simulation, fit
+strip's column lines at the sampling instants. Both the cta run and the
+column strip read the differences 1 ns ahead of the sampling edges. Any failed simulation, fit
 or missing figure ends the script with a non-zero status.
 """
 
@@ -27,7 +28,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from column_report import RecordError, pixel_references, read_codes, read_waveforms  # noqa: E402
+from column_report import RecordError, read_codes  # noqa: E402
 from trim_search import parse_figures  # noqa: E402
 
 # ----------------------------------------------------------------------------- constants
@@ -50,7 +51,8 @@ CLOCK_NS       = 100.0
 REFERENCE_HIGH = 1.2
 REFERENCE_LOW  = 0.4
 GROUPS         = 4
-CTA_STRIPS     = 6
+FIRST_STRIP    = 0          # the cta run's first strip after idle
+TRANSFER_STRIPS = range(1, 7)
 SLOPE_STROBES  = 8
 RAMP_CLOCK     = 4          # conversion clock whose strobe starts the ramp
 CREEP_EARLY_NS = 250.0      # column samples after the clamp release
@@ -172,18 +174,39 @@ def fit_sharing(open_levels, shut_levels):
     return share, shut_1 - slope * open_1
 
 
-def bit_weights(figures):
-    """Array top step of each bit with the selector closed, B0 to B4."""
-    steps = [
-        required(figures, "bit0_on") - required(figures, "bit1_on"),
-        required(figures, "bit1_on") - required(figures, "bit2_on"),
-        required(figures, "bit2_on") - required(figures, "bit3_on"),
-        required(figures, "bit3_on") - required(figures, "bit_start"),
-        required(figures, "bit0_on") - required(figures, "bit4_off"),
-    ]
-    for index, step in enumerate(steps):
-        if step <= 0.0:
-            raise ModelError(f"bit {index} weight {step:.4g} V is not positive")
+def charge(level, curvature):
+    """Charge coordinate of a top level, in volts on the top's capacitance at
+    0 V, when the capacitance rises by curvature a volt."""
+    return level + 0.5 * curvature * level * level
+
+
+def top_curvature(figures):
+    """Relative rise of the top's capacitance a volt, from B4's step at two
+    levels: the same charge moves the top less where it is larger."""
+    high_low, high_high = required(figures, "bit4_off"), required(figures, "bit0_on")
+    low_low, low_high = required(figures, "low4_from"), required(figures, "low4_to")
+    spread = (high_high ** 2 - high_low ** 2) - (low_high ** 2 - low_low ** 2)
+    if high_high <= high_low or low_high <= low_low:
+        raise ModelError("B4 does not raise the top at both levels")
+    if spread <= 0.05:
+        raise ModelError("B4's two steps lie too close in level")
+    curvature = 2.0 * ((low_high - low_low) - (high_high - high_low)) / spread
+    if abs(curvature) > 0.2:
+        raise ModelError(f"top capacitance changes by {curvature:.3g} a volt")
+    return curvature
+
+
+def bit_weights(figures, curvature=0.0):
+    """Charge of each bit on the top with the selector closed, B0 to B4, in
+    volts on the top's capacitance at 0 V."""
+    def step(low, high):
+        return charge(required(figures, high), curvature) - charge(required(figures, low), curvature)
+
+    steps = [step("bit1_on", "bit0_on"), step("bit2_on", "bit1_on"), step("bit3_on", "bit2_on"),
+             step("bit_start", "bit3_on"), step("bit4_off", "bit0_on")]
+    for index, value in enumerate(steps):
+        if value <= 0.0:
+            raise ModelError(f"bit {index} weight {value:.4g} V is not positive")
     for index in range(4):
         if steps[index] >= steps[index + 1]:
             raise ModelError(f"bit {index} weight is not below bit {index + 1}'s")
@@ -226,15 +249,30 @@ def fit_parameters(cta, conversion, threshold, supply):
     residual = 0.0
     for group in range(GROUPS):
         points = [(required(cta, f"difference{group}_{strip}"), required(cta, f"group{group}_{strip}"))
-                  for strip in range(CTA_STRIPS)]
+                  for strip in TRANSFER_STRIPS]
         fit = fit_transfer(points)
         residual = max(residual, fit["residual"])
         for key in ("pedestal", "gain", "bend", "tail"):
             parameters[f"transfer_{key}_{group}"] = fit[key]
+    # the first strip after idle against the later strips' transfer: an
+    # offset and a slope a row, from its low and its high pixel
+    for row in range(2):
+        points = []
+        for group in (2 * row, 2 * row + 1):
+            fit = {key: parameters[f"transfer_{key}_{group}"] for key in ("pedestal", "gain", "bend", "tail")}
+            difference = required(cta, f"difference{group}_{FIRST_STRIP}")
+            points.append((difference, required(cta, f"group{group}_{FIRST_STRIP}") - transfer(difference, fit)))
+        (low, low_offset), (high, high_offset) = points
+        if abs(high - low) < 0.1:
+            raise ModelError(f"first strip, row {row}: pixels lie within 100 mV")
+        slope = (high_offset - low_offset) / (high - low)
+        for group, (difference, offset) in zip((2 * row, 2 * row + 1), points):
+            parameters[f"first_offset_{group}"] = offset - slope * difference
+            parameters[f"first_slope_{group}"] = slope
 
     means = [sum(required(cta, f"group{group}_{strip}") for group in range(GROUPS)) / GROUPS
-             for strip in range(CTA_STRIPS)]
-    tops = [required(cta, f"top_{strip}") for strip in range(CTA_STRIPS)]
+             for strip in TRANSFER_STRIPS]
+    tops = [required(cta, f"top_{strip}") for strip in TRANSFER_STRIPS]
     parameters["average_gain"], parameters["average_offset"] = fit_average(means, tops)
 
     parameters["top_droop_volts_per_ns"] = \
@@ -242,7 +280,8 @@ def fit_parameters(cta, conversion, threshold, supply):
     parameters["mux_share"], parameters["mux_offset"] = fit_sharing(
         (required(conversion, "share_open_1"), required(conversion, "share_open_2")),
         (required(conversion, "share_shut_1"), required(conversion, "share_shut_2")))
-    for index, weight in enumerate(bit_weights(conversion)):
+    parameters["top_curvature"] = top_curvature(conversion)
+    for index, weight in enumerate(bit_weights(conversion, parameters["top_curvature"])):
         parameters[f"bit_weight_{index}"] = weight
 
     drifts = {}
@@ -265,7 +304,7 @@ def parameter_text(parameters):
 def cta_points(cta):
     """Mean column difference and joined top of each strip, as the cta bench."""
     points = []
-    for strip in range(CTA_STRIPS):
+    for strip in TRANSFER_STRIPS:
         difference = sum(required(cta, f"difference{group}_{strip}") for group in range(GROUPS)) / GROUPS
         points.append((difference, required(cta, f"top_{strip}")))
     return points
@@ -406,13 +445,10 @@ def run_model(folder, parameters, differences, supply):
     return text
 
 
-def column_differences(folder, supply):
-    """Column differences of strip 0 at the sampling instants, by pixel."""
-    waves = read_waveforms((folder / "model_column.data").read_text())
-    references = pixel_references(waves, supply, node="col")
-    if not references:
-        raise ModelError("the transistor column sampled no strip")
-    return references[0]
+def column_differences(figures):
+    """Column difference of each pixel at the sampling instants, by (row, column)."""
+    return {(row, column): required(figures, f"difference{row}{column}")
+            for row in range(2) for column in range(4)}
 
 
 # ----------------------------------------------------------------------------- main
@@ -437,7 +473,7 @@ def main(argv=None):
 
         column_log, seconds["column"] = simulate("column", base, header, netlist, arguments.cosim)
         transistors = transistor_codes(column_log)
-        differences = column_differences(base / "column", supply)
+        differences = column_differences(parse_figures(column_log))
 
         model = model_codes(run_model(base / "model", parameters, differences, supply))
         error = code_error(model, transistors)
@@ -454,8 +490,11 @@ def main(argv=None):
     for group in range(GROUPS):
         print(f"pedestal_mv_{group} = {1e3 * parameters[f'transfer_pedestal_{group}']:.4f}")
         print(f"gain_{group} = {parameters[f'transfer_gain_{group}']:.5f}")
+        print(f"first_offset_mv_{group} = {1e3 * parameters[f'first_offset_{group}']:.4f}")
+        print(f"first_slope_{group} = {parameters[f'first_slope_{group}']:.5f}")
     print(f"sar_step_mv = {1e3 * parameters['bit_weight_0']:.4f}")
     print(f"mux_share = {parameters['mux_share']:.5f}")
+    print(f"top_curvature = {parameters['top_curvature']:.5f}")
     print(f"vth_start_mv = {1e3 * parameters['vth_start_first']:.4f}")
     print(f"vth_sar_drift_mv = {1e3 * drifts['first']:.4f}")
     print(f"span_first_steps = {parameters['ramp_drop_first_8'] / parameters['bit_weight_0']:.4f}")
