@@ -34,30 +34,48 @@ RREFH vrefh_source vrefh 10
 RREFL vrefl_source vrefl 10
 
 * ------------------------------------------------------------ controls
-* Logic edges of 0.2 ns, as the column's bridges.
+* Logic edges of 0.2 ns, as the column's bridges; each control reaches its
+* plan from half the supply in the first 0.2 ns, as the bridges leave their
+* unknown level at power-up (the sink's held bias starts from there).
 .param e = 0.2n
-VTRST trst 0 pwl(0 {vdd} 100n {vdd} {100n+e} 0)
-VAVG  avg  0 {vdd}
-VPRE  pre  0 pwl(0 {vdd} 1900n {vdd} {1900n+e} 0 3300n 0 {3300n+e} {vdd} 3400n {vdd} {3400n+e} 0)
-VSTEP step 0 pwl(0 0 1900n 0 {1900n+e} {vdd} 3300n {vdd} {3300n+e} 0 3400n 0 {3400n+e} {vdd}
+VTRST trst_plan 0 pwl(0 {vdd} 100n {vdd} {100n+e} 0)
+VAVG  avg_plan  0 {vdd}
+VPRE  pre_plan  0 pwl(0 {vdd} 1900n {vdd} {1900n+e} 0 3300n 0 {3300n+e} {vdd} 3400n {vdd} {3400n+e} 0)
+VSTEP step_plan 0 pwl(0 0 1900n 0 {1900n+e} {vdd} 3300n {vdd} {3300n+e} 0 3400n 0 {3400n+e} {vdd}
 +                4800n {vdd} {4800n+e} 0)
-VSELL sell 0 pwl(0 0 1900n 0 {1900n+e} {vdd} 3300n {vdd} {3300n+e} 0 3400n 0 {3400n+e} {vdd}
+VSELL sell_plan 0 pwl(0 0 1900n 0 {1900n+e} {vdd} 3300n {vdd} {3300n+e} 0 3400n 0 {3400n+e} {vdd}
 +                4800n {vdd} {4800n+e} 0)
-VB4   b4   0 pwl(0 0 200n 0 {200n+e} {vdd} 2400n {vdd} {2400n+e} 0 3300n 0 {3300n+e} {vdd}
+VB4   b4_plan   0 pwl(0 0 200n 0 {200n+e} {vdd} 2400n {vdd} {2400n+e} 0 3300n 0 {3300n+e} {vdd}
 +                3500n {vdd} {3500n+e} 0 3700n 0 {3700n+e} {vdd})
-VB3   b3   0 pwl(0 0 2000n 0 {2000n+e} {vdd} 3600n {vdd} {3600n+e} 0)
-VB2   b2   0 pwl(0 0 2100n 0 {2100n+e} {vdd} 3600n {vdd} {3600n+e} 0)
-VB1   b1   0 pwl(0 0 2200n 0 {2200n+e} {vdd})
-VB0   b0   0 pwl(0 0 2300n 0 {2300n+e} {vdd})
-VEN   en   0 pwl(0 0 2450n 0 {2450n+e} {vdd} 3300n {vdd} {3300n+e} 0 3950n 0 {3950n+e} {vdd}
+VB3   b3_plan   0 pwl(0 0 2000n 0 {2000n+e} {vdd} 3600n {vdd} {3600n+e} 0)
+VB2   b2_plan   0 pwl(0 0 2100n 0 {2100n+e} {vdd} 3600n {vdd} {3600n+e} 0)
+VB1   b1_plan   0 pwl(0 0 2200n 0 {2200n+e} {vdd})
+VB0   b0_plan   0 pwl(0 0 2300n 0 {2300n+e} {vdd})
+VEN   en_plan   0 pwl(0 0 2450n 0 {2450n+e} {vdd} 3300n {vdd} {3300n+e} 0 3950n 0 {3950n+e} {vdd}
 +                4800n {vdd} {4800n+e} 0)
-BRRST rrst 0 V = {vdd} - v(en)
+BRRST rrst_plan 0 V = {vdd} - v(en_plan)
 
 * strobe: high from mid-clock to the clock's end in conversion clocks 0 to 12
 VSTRU strobe_unit 0 pulse(0 1 {50n} {e} {e} {50n-e} {100n})
 VSTRG strobe_gate 0 pwl(0 0 2010n 0 {2010n+e} 1 3310n 1 {3310n+e} 0 3510n 0 {3510n+e} 1
 +                      4810n 1 {4810n+e} 0)
-BSTRB strobe 0 V = {vdd}*v(strobe_unit)*v(strobe_gate)
+BSTRB strobe_plan 0 V = {vdd}*v(strobe_unit)*v(strobe_gate)
+
+* power-up from half the supply
+VPOWER power 0 pwl(0 1 1p 1 201p 0)
+BUP_trst   trst   0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(trst_plan)
+BUP_avg    avg    0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(avg_plan)
+BUP_pre    pre    0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(pre_plan)
+BUP_step   step   0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(step_plan)
+BUP_sell   sell   0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(sell_plan)
+BUP_b4     b4     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b4_plan)
+BUP_b3     b3     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b3_plan)
+BUP_b2     b2     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b2_plan)
+BUP_b1     b1     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b1_plan)
+BUP_b0     b0     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b0_plan)
+BUP_en     en     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(en_plan)
+BUP_rrst   rrst   0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(rrst_plan)
+BUP_strobe strobe 0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(strobe_plan)
 
 * ------------------------------------------------------------ sink bias and trim
 VBIAS  biassource 0 {vdd}

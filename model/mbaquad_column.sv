@@ -113,9 +113,9 @@ module mbaquad_column_model (
     real fit_supply, fit_reference_high, fit_reference_low;
     // column line: level at reset and the follower's creep after a release
     real column_reset, creep, creep_reference_ns;
-    // CTA transfer of each group, and its offset and slope in the first
-    // strip after power-up, whose row 0 auto-zero starts from the idle gate
-    real pedestal [4], gain [4], bend [4], tail [4], first_offset [4], first_slope [4];
+    // CTA transfer of each group, and its offset in the first strip after
+    // power-up, whose row 0 auto-zero starts from the power-up gate
+    real pedestal [4], gain [4], bend [4], tail [4], first_offset [4];
     // joined array top and selector; bit weights as charge, in volts on the
     // top's capacitance at 0 V, which rises by top_curvature a volt
     real average_gain, average_offset, top_droop, mux_share, mux_offset;
@@ -140,7 +140,6 @@ module mbaquad_column_model (
             bend[k]     = value_of($sformatf("transfer_bend_%0d", k));
             tail[k]     = value_of($sformatf("transfer_tail_%0d", k));
             first_offset[k] = value_of($sformatf("first_offset_%0d", k));
-            first_slope[k]  = value_of($sformatf("first_slope_%0d", k));
         end
         average_gain   = value_of("average_gain");
         average_offset = value_of("average_offset");
@@ -246,7 +245,7 @@ module mbaquad_column_model (
         width = tail[group];
         top   = pedestal[group] + gain[group] * width *
                 (softplus((difference - bend[group]) / width) - softplus(-bend[group] / width));
-        if (strips == 1) top += first_offset[group] + first_slope[group] * difference;
+        if (strips == 1) top += first_offset[group];
         return top;
     endfunction
 

@@ -57,11 +57,10 @@ def test_known_logs_give_the_known_error(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result)
-    # first strip: the quadrant means rise by 1.05 and 2.1 mV, to 62.42
-    # and 178.27 codes
-    assert values["model_code_left"] == "62" and values["model_code_right"] == "178"
+    # first strip: both quadrant means rise by 1 mV, to 62.40 and 177.92 codes
+    assert values["model_code_left"] == "62" and values["model_code_right"] == "177"
     assert values["transistor_code_left"] == "63" and values["transistor_code_right"] == "175"
-    assert values["code_error_lsb"] == "3"
+    assert values["code_error_lsb"] == "2"
     assert float(values["column_difference_mv_03"]) == pytest.approx(360.0, abs=1e-3)
     deck = (tmp_path / "column" / "column.sp").read_text()
     assert "$ROOT" not in deck and "$SIGNOFF" not in deck
@@ -69,7 +68,7 @@ def test_known_logs_give_the_known_error(tmp_path):
     assert (tmp_path / "column" / "mbaquad_cosim.vvp").is_symlink()
 
 
-@pytest.mark.parametrize("left, right, error", [(65, 179, 3), (62, 174, 4), (62, 178, 0)])
+@pytest.mark.parametrize("left, right, error", [(65, 178, 3), (62, 173, 4), (62, 177, 0)])
 def test_worse_side_in_either_order(tmp_path, left, right, error):
     log = tmp_path / "column.log"
     log.write_text((CASES / "model_column_known.log").read_text()

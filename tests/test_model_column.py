@@ -168,15 +168,11 @@ def test_only_the_first_conversion_takes_the_first_ramp(program, tmp_path):
 
 def test_first_offset_moves_only_the_first_strip(program, tmp_path):
     # +50 mV on group 0 (row 0, first column of each core) lifts each
-    # quadrant mean by 12.5 mV in the first strip alone; the slope on group 3
-    # is 0.1 of 0.14 V and 0.34 V
-    path = parameters(tmp_path, first_offset_0=0.05, first_slope_3=0.1)
-    _, codes = run(program, path, extra=["+strips=2"])
+    # quadrant mean by 12.5 mV in the first strip alone
+    _, codes = run(program, parameters(tmp_path, first_offset_0=0.05), extra=["+strips=2"])
     plain = expected()
-    assert quadrant(codes, 0) == {"left": ideal_code(0.194 + 0.0125 + 0.014 / 4),
-                                  "right": ideal_code(0.555 + 0.0125 + 0.034 / 4)}
-    assert quadrant(codes, 0)["left"] - plain["left"] == 5
-    assert quadrant(codes, 0)["right"] - plain["right"] == 7
+    assert quadrant(codes, 0) == {"left": ideal_code(0.194 + 0.0125), "right": ideal_code(0.555 + 0.0125)}
+    assert all(quadrant(codes, 0)[side] - plain[side] == 4 for side in plain)
     assert quadrant(codes, 1) == plain
 
 

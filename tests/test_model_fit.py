@@ -117,9 +117,7 @@ def test_known_logs_give_the_known_parameters():
     assert parameters["comparator_threshold"] == 0.0
     assert parameters["creep_volts"] == 0.0
     assert [parameters[f"first_offset_{group}"] for group in range(4)] == pytest.approx(
-        [0.002, 0.002, -0.001, -0.001], abs=1e-6)
-    assert [parameters[f"first_slope_{group}"] for group in range(4)] == pytest.approx(
-        [0.01, 0.01, 0.0, 0.0], abs=1e-5)
+        [0.003, 0.002, 0.0, -0.001], abs=1e-6)
     assert parameters["top_curvature"] == pytest.approx(0.0, abs=1e-9)
     assert residual < 1e-9 and drifts == {"first": 0.0, "later": 0.0}
 

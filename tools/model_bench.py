@@ -51,7 +51,7 @@ CLOCK_NS       = 100.0
 REFERENCE_HIGH = 1.2
 REFERENCE_LOW  = 0.4
 GROUPS         = 4
-FIRST_STRIP    = 0          # the cta run's first strip after idle
+FIRST_STRIP    = 0          # the cta run's first strip after power-up
 TRANSFER_STRIPS = range(1, 7)
 SLOPE_STROBES  = 8
 RAMP_CLOCK     = 4          # conversion clock whose strobe starts the ramp
@@ -254,21 +254,12 @@ def fit_parameters(cta, conversion, threshold, supply):
         residual = max(residual, fit["residual"])
         for key in ("pedestal", "gain", "bend", "tail"):
             parameters[f"transfer_{key}_{group}"] = fit[key]
-    # the first strip after idle against the later strips' transfer: an
-    # offset and a slope a row, from its low and its high pixel
-    for row in range(2):
-        points = []
-        for group in (2 * row, 2 * row + 1):
-            fit = {key: parameters[f"transfer_{key}_{group}"] for key in ("pedestal", "gain", "bend", "tail")}
-            difference = required(cta, f"difference{group}_{FIRST_STRIP}")
-            points.append((difference, required(cta, f"group{group}_{FIRST_STRIP}") - transfer(difference, fit)))
-        (low, low_offset), (high, high_offset) = points
-        if abs(high - low) < 0.1:
-            raise ModelError(f"first strip, row {row}: pixels lie within 100 mV")
-        slope = (high_offset - low_offset) / (high - low)
-        for group, (difference, offset) in zip((2 * row, 2 * row + 1), points):
-            parameters[f"first_offset_{group}"] = offset - slope * difference
-            parameters[f"first_slope_{group}"] = slope
+    # the first strip after power-up against the later strips' transfer
+    for group in range(GROUPS):
+        fit = {key: parameters[f"transfer_{key}_{group}"] for key in ("pedestal", "gain", "bend", "tail")}
+        parameters[f"first_offset_{group}"] = (
+            required(cta, f"group{group}_{FIRST_STRIP}")
+            - transfer(required(cta, f"difference{group}_{FIRST_STRIP}"), fit))
 
     means = [sum(required(cta, f"group{group}_{strip}") for group in range(GROUPS)) / GROUPS
              for strip in TRANSFER_STRIPS]
@@ -491,7 +482,6 @@ def main(argv=None):
         print(f"pedestal_mv_{group} = {1e3 * parameters[f'transfer_pedestal_{group}']:.4f}")
         print(f"gain_{group} = {parameters[f'transfer_gain_{group}']:.5f}")
         print(f"first_offset_mv_{group} = {1e3 * parameters[f'first_offset_{group}']:.4f}")
-        print(f"first_slope_{group} = {parameters[f'first_slope_{group}']:.5f}")
     print(f"sar_step_mv = {1e3 * parameters['bit_weight_0']:.4f}")
     print(f"mux_share = {parameters['mux_share']:.5f}")
     print(f"top_curvature = {parameters['top_curvature']:.5f}")
