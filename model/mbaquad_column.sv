@@ -7,9 +7,11 @@
 // column (CTA A) and 1 for its second (CTA B).
 //
 // The array top is kept as the level it would have with every bottom line at
-// VREFL; the bit and offset lines add their measured weights on top of it.
-// The weights are those seen with the selector closed, which is when the
-// comparator reads them.
+// VREFL; the bit and offset lines add their measured charge to it, and the
+// top's capacitance, which rises slightly with its level, turns the sum back
+// into a level. The weights are those seen with the selector closed, which
+// is when the comparator reads them. The first strip after power-up has its
+// own CTA offset: its row 0 auto-zero starts from the power-up gate.
 
 `timescale 1ns/1ps
 
