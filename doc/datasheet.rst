@@ -97,7 +97,8 @@ The table below gives the characteristics from the sign-off runs of
 2026-12-20 at commit 2fe9642 (make signoff: signoff run on
 signoff/core.toml and signoff/mbaquad.toml). In every figure the core is
 the extracted layout and the other blocks are schematics with estimated
-wire loads; none comes from the model, which is not built yet. The supply
+wire loads; none comes from the model, which section 5 compares with the
+transistors. The supply
 ripple figure comes from the ripple bench run at each corner on its own
 (signoff sim, commit 8a72f64).
 
@@ -143,11 +144,27 @@ picture of the core from its GDS by tools/layout_png.py.
 The column converts at transistor level in ngspice at tt, ss_cold and
 ff_hot, with the sequencer running in Icarus inside the same simulation and
 the drawn core extracted. The core's own configuration passes DRC, LVS and
-its gain row at the three corners (SIGNOFF PASS). The parts below are not
-built yet and stand on the pending list of the sign-off configuration: the
-timed real-number model with its DNL and agreement rows, the logic bench
-around the model, the OpenROAD flow of the sequencer, and the planted faults
-in the model, the logic and the trim table. Also on that list: the held
+its gain row at the three corners (SIGNOFF PASS).
+
+A timed real-number model of the column (model/mbaquad_column.sv) takes its
+parameters from block runs at each corner and converts through the
+sequencer in Icarus. The table below compares its codes of the main pattern
+with one transistor strip of the same pattern at each corner (model bench,
+`signoff sim signoff/mbaquad.toml model`, extracted core); the agreement
+limit is 1 LSB.
+
+==========  =====================  =====================  ==========
+Corner      Model left / right     Transistors            Difference
+==========  =====================  =====================  ==========
+tt          80 / 197               81 / 198               1 LSB
+ss_cold     80 / 196               81 / 197               1 LSB
+ff_hot      78 / 195               79 / 196               1 LSB
+==========  =====================  =====================  ==========
+
+The parts below are not built yet and stand on the pending list of the
+sign-off configuration: the DNL bench of the model, the logic bench around
+the model, the OpenROAD flow of the sequencer, and the planted faults in the
+model, the logic and the trim table. Also on that list: the held
 gate's drift of 1.05 mV at ss_cold against 1 mV, the floating drain after
 a transfer, the drain wiring over its budget, the slope trim at the end of
 its range at ff_hot, and the CPU of the whole sign-off.

@@ -70,8 +70,9 @@ pending list of the sign-off configuration.
      - high
      - The model takes each column's fitted CTA transfer, the VTH start and
        span, and the mux charge sharing.
-     - model_agreement at every corner and a model test that fails without
-       the pedestal (model not built yet, pending).
+     - model_agreement at every corner (1 LSB at tt, ss_cold and ff_hot)
+       and tests/test_model_column.py, whose known case fails without the
+       pedestal.
    * - DR-5
      - C_K of 31 units stepping from VREFL to VREFH lifted VTH by only 0.75
        to 0.78 V; no precharge level gave the window.
@@ -141,7 +142,8 @@ pending list of the sign-off configuration.
        clocks after the clamp release, so the creep cancels; the reference
        is the photodiode difference at the sampling instants.
      - The column bench's reference and its main pattern, whose quadrants
-       mix dark and bright pixels; follower settling in the model (pending).
+       mix dark and bright pixels; the model's column creep, which cancels
+       only under equal sampling delays (tests/test_model_column.py).
    * - R2-2
      - A gain bench on a bare cta with an 8-unit load passes on the
        schematic while the extracted core fails.
@@ -155,7 +157,8 @@ pending list of the sign-off configuration.
      - medium
      - The model takes the VTH drop at each of the eight comparison instants
        from the sink's block run.
-     - dnl_low and dnl_high (model not built yet, pending).
+     - model_agreement; dnl_low and dnl_high (DNL bench not built yet,
+       pending).
    * - R2-4
      - Separate fits for the two quadrants would hide a fixed offset between
        L and R from charge left on the comparator node.

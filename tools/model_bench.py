@@ -47,19 +47,19 @@ COSIM         = ROOT / "build" / "rtl" / "mbaquad_cosim.vvp"
 COSIM_LINK    = "mbaquad_cosim.vvp"
 TIMEOUT_S     = 1800
 
-CLOCK_NS       = 100.0
-REFERENCE_HIGH = 1.2
-REFERENCE_LOW  = 0.4
-GROUPS         = 4
-FIRST_STRIP    = 0          # the cta run's first strip after power-up
-TRANSFER_STRIPS = range(1, 7)
-SLOPE_STROBES  = 8
-RAMP_CLOCK     = 4          # conversion clock whose strobe starts the ramp
-CREEP_EARLY_NS = 250.0      # column samples after the clamp release
-CREEP_LATE_NS  = 450.0
-DROOP_NS       = 1500.0     # wait between the droop samples
-DROP_SLACK     = 0.5e-3     # a ramp drop may fall back this far (solver)
-SIDES          = ("left", "right")
+CLOCK_NS        = 100.0
+REFERENCE_HIGH  = 1.2
+REFERENCE_LOW   = 0.4
+GROUPS          = 4
+FIRST_STRIP     = 0             # the cta run's first strip after power-up
+TRANSFER_STRIPS = range(1, 7)   # its six transfer levels
+SLOPE_STROBES   = 8
+RAMP_CLOCK      = 4             # conversion clock whose strobe starts the ramp
+CREEP_EARLY_NS  = 250.0         # column samples after the clamp release
+CREEP_LATE_NS   = 450.0
+DROOP_NS        = 1500.0        # wait between the droop samples
+DROP_SLACK      = 0.5e-3        # a ramp drop may fall back this far (solver)
+SIDES           = ("left", "right")
 
 INCLUDE  = re.compile(r"^[ \t]*\.include[ \t]+\$ROOT/(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 TIME     = re.compile(r"^\s*Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
