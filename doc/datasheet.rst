@@ -97,7 +97,8 @@ The table below gives the characteristics from the sign-off run of the
 final `.ci/run` of 2026-12-20 (a fresh clone of commit 84d2717: signoff run
 on signoff/core.toml and signoff/mbaquad.toml). In every figure the core is
 the extracted layout and the other blocks are schematics with estimated
-wire loads; none comes from the model, which is not built yet.
+wire loads; none comes from the model, which section 5 compares with the
+transistors.
 
 ===================================  ===============  =====================  ==========
 Characteristic                       Limit            Extracted core         Corner
@@ -144,10 +145,26 @@ its gain row at the three corners (SIGNOFF PASS). The sequencer goes
 through the stock OpenROAD flow on sky130hd (``make flow``, 100 ns clock, 5%
 derate) and routes with no violation. Its worst slack on the extracted
 layout is 37.40 ns for setup and 0.156 ns for hold at the slow Liberty
-corner, and 38.95 ns and 0.229 ns at the fast one. The parts below are not
-built yet and stand on the pending list of the sign-off configuration: the
-timed real-number model with its DNL and agreement rows, the logic bench
-around the model, and the planted faults in the model and the logic. Also on that list: the held
+corner, and 38.95 ns and 0.229 ns at the fast one.
+
+A timed real-number model of the column (model/mbaquad_column.sv) takes its
+parameters from block runs at each corner and converts through the
+sequencer in Icarus. The table below compares its codes of the main pattern
+with one transistor strip of the same pattern at each corner (model bench,
+`signoff sim signoff/mbaquad.toml model`, extracted core); the agreement
+limit is 1 LSB.
+
+==========  =====================  =====================  ==========
+Corner      Model left / right     Transistors            Difference
+==========  =====================  =====================  ==========
+tt          80 / 197               81 / 198               1 LSB
+ss_cold     80 / 196               81 / 197               1 LSB
+ff_hot      78 / 195               79 / 196               1 LSB
+==========  =====================  =====================  ==========
+
+The parts below are not built yet and stand on the pending list of the
+sign-off configuration: the DNL bench of the model, the logic bench around
+the model, and the planted fault in the model. Also on that list: the held
 gate's drift of 1.06 mV at ss_cold against 1 mV, the floating drain after
 a transfer, the drain wiring over its budget, the slope trim at the end of
 its range at ff_hot, and the CPU of the whole sign-off.
