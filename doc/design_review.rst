@@ -105,7 +105,8 @@ pending list of the sign-off configuration.
        bench on core, vth and sink together.
      - The trim bench's span over step, printed by make trim, not judged
        (0.98 to 1.02 in the committed table); all eight single-slope codes
-       in the dnl bench (not built yet, pending).
+       across every SAR step of the dnl bench's ramp, judged by the row
+       missing_codes in each of the 40 mismatch samples.
    * - DR-9
      - The committed trim table was never checked.
      - medium
@@ -155,7 +156,8 @@ pending list of the sign-off configuration.
      - medium
      - The model takes the VTH drop at each of the eight comparison instants
        from the sink's block run.
-     - dnl_low and dnl_high (model not built yet, pending).
+     - dnl_low and dnl_high; the dnl bench takes the drop at each strobe
+       from its own sink run in each mismatch sample.
    * - R2-4
      - Separate fits for the two quadrants would hide a fixed offset between
        L and R from charge left on the comparator node.

@@ -49,7 +49,7 @@ loads; no figure comes from a model, which is not built yet.
 | supply_ripple: code move under 50 mV ripple, three cases | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | extracted core | met |
 | energy: per quadrant conversion | at most 24 pJ | 19.9 pJ | tt | extracted core | met |
 | idle_current: clock stopped | at most 1000 nA | 264 nA | ff_hot | extracted core | met |
-| dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | none | | model | not built, pending |
+| dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | -0.875 to +1.50 LSB | tt samples 19, 22 | model (from `signoff sim signoff/mbaquad.toml dnl --samples 40`) | low met, high missed (4 of 40), pending |
 | model_agreement | at most 1 LSB | none | | model | not built, pending |
 | logic_bench, logic_reset | 0 | none | | logic | not built around the model, pending |
 | flow_*: slack, derate, route | | none | | flow | not built, pending |
@@ -67,6 +67,7 @@ gives them from the same sign-off run.
 | pedestal: on the joined array top | within 3 SAR steps | -1.24 | ss_cold | met |
 | advanced_select: gain change, selects 1 ns early | within 1% | 0.18% | ss_cold | met |
 | group_top_dip, drain_dip: lowest over a transfer | at least -100 mV | -40 mV | ss_cold | met |
+| missing_codes: codes missing from the dnl bench's ramp, 40 draws | 0 | 0 | tt, every sample | met (dnl bench run alone) |
 
 The same run printed the figures below, which no row judges.
 
