@@ -463,8 +463,8 @@ module column_bench;
         add_uniform("dark", 0.0, 0.0, -1);
 
         // single-slope sweep: about one code a strip, both sides
-        for (int step = 0; step < 12; step++)
-            add_uniform("sweep", 0.15 + 0.00125 * step, 0.25 + 0.0009 * step, -1);
+        for (int step = 0; step < 16; step++)
+            add_uniform("sweep", 0.15 + 0.00125 * step, 0.25 + 0.001 * step, -1);
         add_uniform("over-range", OVER_RANGE, OVER_RANGE, -1);
 
         // reset, release, then strips back to back
