@@ -61,7 +61,7 @@ with the model's parameters at tt: the column bench checks every phase and
 every code of 28 strips (one reset in the second row's transfer, one in the
 left single slope), and the reset bench checks every output for x or z
 through nine resets. The planted logic fault slope_count_up (the
-single-slope counter counting up) makes the column bench report 101
+single-slope counter counting up) makes the column bench report 99
 failures.
 
 The project's own rows hold the covers of its design review. The table below
