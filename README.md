@@ -126,6 +126,22 @@ transistor strip runs at the default tolerance, where its own nodes read
 about 0.5 mV off. `make model` compiles the model with the sequencer
 (build/model/mbaquad_model.vvp).
 
+The model serves chip simulation beside the sequencer, as
+model/mbaquad_model_run.sv instantiates them. Its logic inputs are the
+sequencer's outputs of the same names, its output cmp goes to the
+sequencer's cmp input, and its real inputs are each pixel's column
+difference V2 - V1 in volts (signal_RC for row R and column C), the supply
+and the two references. The clock is 10 MHz, a strip takes 54 clocks, and
+the codes leave through the sequencer's code and valid outputs; the model's
+expected_left and expected_right give its own expected code of each
+quadrant. The parameters are read at time zero from the file named by
++parameters=FILE. data/model_tt.txt, data/model_ss_cold.txt and
+data/model_ff_hot.txt hold them at the three corners, written by `make
+model-parameters` from the model bench's block runs; CI does not compare
+the committed files with a rebuild, while the model bench refits its own
+parameters in every sign-off run. The model does not follow the supply: a
+supply other than the one of its fit only prints a warning.
+
 The drawn core measures 24,378 um2 (core.area_um2) and carries 1,660 fF of
 extracted wiring capacitance in all (core.wiring_fF), from the core's
 sign-off run. Its DRC (KLayout and Magic) and LVS are clean, and the planted
