@@ -225,6 +225,54 @@ another run is named.
    LSB at tt and from 0.77 to 1.77 LSB at ss_cold (limits 2 and 3). The
    step boundary is left for the DNL bench of the model.
 
+2.15 Single-slope span spread by the sink's mismatch
+   Cause: the dnl bench missed dnl_high (+1.50 LSB, 4 of 40 samples above
+   +1.0): the span over a SAR step ranged from 0.835 to 1.090 (sigma
+   5.6 %), and where it was short the count-0 code widened to about 2
+   codes. The mirror's long fingers (0.5/4 um) sat in triode at 60 mV
+   under short fingers (0.8/0.5 um) in weak inversion (gm/Id 20 /V), and
+   the 6:4 ratio's sigma was 5.5 % at tt (2.7 % with the short fingers'
+   mismatch left out). A MIM unit's sigma is 0.12 % in the kit, so
+   C_SS, C_R and the trim units add little.
+   Fix: long fingers 0.5/20 um (the longest the kit models) at 0.27 to
+   0.31 V of overdrive, short fingers 1.2/0.5 um. The ratio's sigma is
+   1.2 %, and the output current moves 1.5 % over the ramp's swing (4.6 %
+   before) and stays saturated down to 0.3 V at every corner. The long
+   fingers' channel charge makes the held gate dip 70 to 85 mV at each ramp
+   end (33 to 44 mV before), and the short output fingers' gate charge at
+   enable starts the ramp 11 ns late at tt, 14 ns at ss_cold (2.5 and
+   3 ns before); wider short fingers match better and start later.
+
+   The table below gives the ratio's sigma (DC run of the sink alone with
+   the kit's mismatch, 40 seeds, tt, RAMP held at 0.8 V) and the ramp's late
+   start (dnl_ramp.sp without mismatch at the trim code, linear fit over
+   300 to 700 ns of the ramp). Both are exploration runs outside the
+   benches.
+
+   ============ ============ ============= ===========
+   Long (um)    Short (um)   Ratio sigma   Late start
+   ============ ============ ============= ===========
+   0.5 / 4      0.8 / 0.5    5.5 %         2.5 ns
+   0.5 / 12     0.8 / 0.5    2.7 %
+   0.5 / 20     0.8 / 0.5    1.9 %         7.1 ns
+   0.5 / 20     1.2 / 0.5    1.2 %         10.6 ns
+   0.5 / 20     1.6 / 0.5    1.0 %         14.2 ns
+   ============ ============ ============= ===========
+
+   The trim table (`make trim`) keeps its codes and reads tt 4 (0.992),
+   ss_cold 1 (0.980) and ff_hot 7 (1.029), against 1.006, 1.007 and 1.046
+   before. The dnl bench over 40 samples (`signoff sim
+   signoff/mbaquad.toml dnl --corner tt --samples 40 -j 3`) reads dnl_max
+   0.25 to 0.75 LSB (sample 12), dnl_min -0.127 LSB at worst and no missing
+   code; the span over a step ranges from 0.937 to 0.997 (sigma 1.4 %).
+   The column at tt (`signoff sim signoff/mbaquad.toml column --corner tt
+   --samples 0`) reads a quadrant error of 1.30 LSB (1.02 before, the same
+   run of the old sink), energy 19.6 pJ and a dark end of 10.4 codes; the
+   main codes moved to 79 / 196 from 80 / 198. At ss_cold and ff_hot
+   (the same command) the quadrant error reads 0.39 and 0.36 LSB, the dark
+   end 10.4 and 8.8 codes. The idle bench at ff_hot reads 262 nA, as
+   before.
+
 3. Logic, benches and sign-off
 ==============================
 
