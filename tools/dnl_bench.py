@@ -90,7 +90,6 @@ def front_end(supply):
         parameters[f"transfer_bend_{group}"] = -1.0
         parameters[f"transfer_tail_{group}"] = 0.01
         parameters[f"first_offset_{group}"] = 0.0
-        parameters[f"first_slope_{group}"] = 0.0
     parameters.update({
         "average_gain": 1.0,
         "average_offset": 0.0,
