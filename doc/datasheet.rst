@@ -22,6 +22,23 @@ Analog-to-Information Converter Based 816 x 640 Pixel CMOS Image Sensor"
 (IEEE JSSC, vol. 49, no. 5, 2014, Sections III-A to III-F), to 1.8 V, with
 the CTA gain halved from the original 4 to 2 to fit the swing.
 
+No block has a feedback amplifier or a self-biased start-up: the CTA
+transfers charge open loop, the comparator is a clocked latch, the pixel
+is a source follower, and the ramp sink is a current mirror fed from IBIAS.
+No stability or start-up row therefore applies.
+
+The block diagram below shows one column. The core (two CTAs and the
+quadrant array with their switches) is drawn and placed twice; the other
+blocks are schematics.
+
+::
+
+   PD00..PD13 -- pixel 2x4 (3T) <-- rowdrive x2
+   COL0, COL1 --> cta A, cta B --> core L: qarray 32C --> VTOP_L --+
+   COL2, COL3 --> cta A, cta B --> core R: qarray 32C --> VTOP_R --+--> inmux --> cmp (+)
+                                                                          cmp (-) <-- VTH <-- C_R <-- RAMP <-- sink (IBIAS, TRIM)
+   sequencer (SystemVerilog): phases, SAR register, single-slope counter --> code[7:0]
+
 2. Pins
 =======
 
