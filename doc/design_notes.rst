@@ -409,6 +409,34 @@ another run is named.
    range bench is gone. The rows over_range and over_range_right read the
    idle bench.
 
+3.14 Model two codes off the transistors
+   Cause: the first model fit missed the transistor strip by 2 LSB at tt.
+   At the default tolerance the cta and conversion block runs read the
+   VTH start level 0.9 mV off, and the column differences were read at the
+   sampling edges, where the auto-zero release moves the column by about
+   1.4 mV.
+   Fix: the cta and conversion block runs at reltol=1e-5, and the column
+   differences read 1 ns before the sampling edges in both the cta run and
+   the transistor strip (model bench, signoff sim at each corner).
+
+3.15 First strip after power-up
+   Cause: the transistor strip of the model bench is the first after
+   power-up, and its row 0 reads 4 to 9 mV apart from later strips: its
+   auto-zero starts from the power-up gate, while the block runs started
+   every control low.
+   Fix: the model takes one offset a group for the first strip, measured
+   at mid-scale in the cta block run, whose controls start at half the
+   supply as the column's logic bridges do at power-up. It moves by about
+   1 mV with the other pixels of the strip, so the model still reads one
+   code low on every quadrant.
+
+3.16 Dnl bench against a renamed model parameter
+   Cause: the dnl bench was written against a model that read a
+   first-strip slope a group; the model dropped it, and the bench's
+   parameter file then stopped the model with an unknown parameter.
+   Fix: the bench no longer writes it; the model stops on any unknown or
+   missing parameter, so such a slip fails loudly.
+
 4. Limits missed on the way
 ===========================
 

@@ -113,7 +113,8 @@ pending list of the sign-off configuration.
      - medium
      - make trim regenerates it and a rebuilt entry holds the committed
        table to a fresh one.
-     - The rebuilt check; a planted fault moving C_SS by one unit (pending).
+     - The rebuilt check; the planted fault slope_unit_slip (one C_SS unit
+       dropped), caught by the rebuilt check.
    * - DR-10
      - Kind models has no DRC, LVS or extraction check, and the core could
        never replace its schematic.
