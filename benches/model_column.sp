@@ -39,6 +39,11 @@ XPD11 pd11 0 photodiode d0=0.14
 XPD12 pd12 0 photodiode d0=0.22
 XPD13 pd13 0 photodiode d0=0.34
 
+* The comparator's decisions in the slope are read through the solver's
+* error at the default reltol (strobe kicks 0.4 to 3.1 mV between like
+* strobes): the block runs' tolerance.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save v(xcolumn.col0) v(xcolumn.col1) v(xcolumn.col2) v(xcolumn.col3)

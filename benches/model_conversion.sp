@@ -34,9 +34,10 @@ RREFH vrefh_source vrefh 10
 RREFL vrefl_source vrefl 10
 
 * ------------------------------------------------------------ controls
-* Logic edges of 0.2 ns, as the column's bridges; each control reaches its
-* plan from half the supply in the first 0.2 ns, as the bridges leave their
-* unknown level at power-up (the sink's held bias starts from there).
+* Logic edges of 0.2 ns, as the column's bridges. Every control is low at
+* the operating point and reaches its plan in the first 0.2 ns, as the
+* bridges' outputs in the column: the sink's held bias then floats at its
+* leakage level (0.60 V at tt, 0.19 V at ff_hot), and so does the strip's.
 .param e = 0.2n
 VTRST trst_plan 0 pwl(0 {vdd} 100n {vdd} {100n+e} 0)
 VAVG  avg_plan  0 {vdd}
@@ -61,21 +62,21 @@ VSTRG strobe_gate 0 pwl(0 0 2010n 0 {2010n+e} 1 3310n 1 {3310n+e} 0 3510n 0 {351
 +                      4810n 1 {4810n+e} 0)
 BSTRB strobe_plan 0 V = {vdd}*v(strobe_unit)*v(strobe_gate)
 
-* power-up from half the supply
+* power-up from low
 VPOWER power 0 pwl(0 1 1p 1 201p 0)
-BUP_trst   trst   0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(trst_plan)
-BUP_avg    avg    0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(avg_plan)
-BUP_pre    pre    0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(pre_plan)
-BUP_step   step   0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(step_plan)
-BUP_sell   sell   0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(sell_plan)
-BUP_b4     b4     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b4_plan)
-BUP_b3     b3     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b3_plan)
-BUP_b2     b2     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b2_plan)
-BUP_b1     b1     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b1_plan)
-BUP_b0     b0     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(b0_plan)
-BUP_en     en     0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(en_plan)
-BUP_rrst   rrst   0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(rrst_plan)
-BUP_strobe strobe 0 V = v(power)*0.5*{vdd} + (1 - v(power))*v(strobe_plan)
+BUP_trst   trst   0 V = (1 - v(power))*v(trst_plan)
+BUP_avg    avg    0 V = (1 - v(power))*v(avg_plan)
+BUP_pre    pre    0 V = (1 - v(power))*v(pre_plan)
+BUP_step   step   0 V = (1 - v(power))*v(step_plan)
+BUP_sell   sell   0 V = (1 - v(power))*v(sell_plan)
+BUP_b4     b4     0 V = (1 - v(power))*v(b4_plan)
+BUP_b3     b3     0 V = (1 - v(power))*v(b3_plan)
+BUP_b2     b2     0 V = (1 - v(power))*v(b2_plan)
+BUP_b1     b1     0 V = (1 - v(power))*v(b1_plan)
+BUP_b0     b0     0 V = (1 - v(power))*v(b0_plan)
+BUP_en     en     0 V = (1 - v(power))*v(en_plan)
+BUP_rrst   rrst   0 V = (1 - v(power))*v(rrst_plan)
+BUP_strobe strobe 0 V = (1 - v(power))*v(strobe_plan)
 
 * ------------------------------------------------------------ sink bias and trim
 VBIAS  biassource 0 {vdd}

@@ -280,6 +280,56 @@ another run is named.
    end 10.4 and 8.8 codes. The idle bench at ff_hot reads 262 nA, as
    before.
 
+2.16 First ramp after power-up read from another held bias
+   Cause: the model bench missed model_agreement after note 2.15 (2 LSB
+   at tt, 3 at ff_hot). The column's bridges drive every control low at
+   the operating point, so the sink's held bias floats at its leakage
+   level there (0.60 V at tt, 0.19 V at ff_hot) and keeps it until the
+   first ramp, 3.25 us later. The conversion block run started its
+   controls from half the supply, which let half the bias current through
+   the diode switch: the bias started at 0.73 V at tt and stood at 0.67 V
+   at the first ramp. With 100 um2 of long-finger gate on the bias the
+   strip's first ramp started 104 ns late at tt and 262 ns at ff_hot,
+   against 57 and 59 ns in the block run, so the model's first ramp fell
+   faster than the strip's. The later ramp matched within 0.02 mV at each
+   strobe at both corners.
+   Fix: the conversion block run starts every control low at the operating
+   point, as the bridges do; its first ramp now falls as the strip's
+   (table). The sink is unchanged, so dnl and the trim table are too.
+
+   The table below gives the first ramp's drop of VTH at slope strobes 1, 2,
+   4 and 8 (1 ns before the strobe) in the strip (exploration copy of
+   model_column.sp with VTH saved) and in the block run, before and after
+   the fix.
+
+   ======== ================== ================== ==================
+   Corner   Strip (mV)         Block before (mV)  Block after (mV)
+   ======== ================== ================== ==================
+   tt       0.87 2.95 8.38     1.74 4.17 9.72     0.86 2.95 8.38
+            19.65              21.00              19.67
+   ff_hot   -0.07 -0.07 3.87   1.74 4.18 9.82     -0.09 -0.09 3.86
+            15.29              21.32              15.28
+   ======== ================== ================== ==================
+
+   The model bench (`signoff sim signoff/mbaquad.toml model --corner
+   tt,ss_cold,ff_hot --samples 0 -j 3`) then reads the left codes 80 / 80
+   at tt, 80 / 80 at ss_cold and 76 / 75 at ff_hot (model / transistors);
+   the first ramp spans 0.86, 0.78 and 0.67 SAR steps. The right codes
+   stay 197 / 199, 196 / 197 and 195 / 195, so the row still misses at tt
+   by one code. There the strip's comparator flips at the first slope
+   strobe with -2.26 mV on its input 1 ns before the strobe (threshold
+   -0.50 mV); the strobe's kick on its input varies from 0.4 to 3.1 mV
+   between like strobes of the same ramp at the default reltol, as in
+   note 2.11.
+
+   The dnl bench (`signoff sim signoff/mbaquad.toml dnl --corner tt
+   --samples 40 -j 3`) reads dnl_max 0.25 to 0.75 LSB, dnl_min -0.127 LSB
+   at worst and no missing code, as before.
+
+   In the product the first strip after power-up still converts its left
+   quadrant with a ramp that starts 100 to 260 ns late (span 0.67 to 0.86
+   steps); the sink's slow held bias is not mended here.
+
 3. Logic, benches and sign-off
 ==============================
 
