@@ -311,20 +311,27 @@ another run is named.
             15.29              21.32              15.28
    ======== ================== ================== ==================
 
+   With this fix alone the model bench read the left codes 80 / 80 at tt,
+   80 / 80 at ss_cold and 76 / 75 at ff_hot (model / transistors), but the
+   right ones 197 / 199 at tt: there the strip's comparator flipped at the
+   first slope strobe with -2.26 mV on its input 1 ns before the strobe
+   (threshold -0.50 mV), and the strobe's kick on its input varied from
+   0.4 to 3.1 mV between like strobes of the same ramp at the default
+   reltol, as in note 2.11. The transistor strip now runs at the block
+   runs' reltol of 1e-5 (about four times its CPU); the same strip then
+   reads 198.
+
    The model bench (`signoff sim signoff/mbaquad.toml model --corner
-   tt,ss_cold,ff_hot --samples 0 -j 3`) then reads the left codes 80 / 80
-   at tt, 80 / 80 at ss_cold and 76 / 75 at ff_hot (model / transistors);
-   the first ramp spans 0.86, 0.78 and 0.67 SAR steps. The right codes
-   stay 197 / 199, 196 / 197 and 195 / 195, so the row still misses at tt
-   by one code. There the strip's comparator flips at the first slope
-   strobe with -2.26 mV on its input 1 ns before the strobe (threshold
-   -0.50 mV); the strobe's kick on its input varies from 0.4 to 3.1 mV
-   between like strobes of the same ramp at the default reltol, as in
-   note 2.11.
+   tt,ss_cold,ff_hot --samples 0 -j 3`) reads, model / transistors: tt
+   80 / 80 and 197 / 198, ss_cold 80 / 80 and 196 / 197, ff_hot 76 / 77
+   and 195 / 195; model_agreement 1 LSB at each corner. The first ramp
+   spans 0.86, 0.78 and 0.67 SAR steps, the later one 0.98, 0.98 and 1.00.
 
    The dnl bench (`signoff sim signoff/mbaquad.toml dnl --corner tt
    --samples 40 -j 3`) reads dnl_max 0.25 to 0.75 LSB, dnl_min -0.127 LSB
-   at worst and no missing code, as before.
+   at worst and no missing code, as before. The column at tt (`signoff
+   sim signoff/mbaquad.toml column --corner tt --samples 0`) reads a
+   quadrant error of 1.30 LSB, as before.
 
    In the product the first strip after power-up still converts its left
    quadrant with a ramp that starts 100 to 260 ns late (span 0.67 to 0.86
