@@ -337,6 +337,26 @@ another run is named.
    quadrant with a ramp that starts 100 to 260 ns late (span 0.67 to 0.86
    steps); the sink's slow held bias is not mended here.
 
+2.17 Strong-inversion mirror moved the ripple code at ff_hot
+   Cause: with the mirror of note 2.15 the ripple bench's quarter-clock
+   case moved the left code by 2 LSB at ff_hot (sign-off run of the CI
+   of commit 51159d9; 1 LSB at tt and ss_cold), against 1 LSB at every
+   corner with the old mirror. The left conversion is the first ramp of
+   the strip, which starts from the held bias after its 70 to 85 mV dip;
+   the cause inside the sink was not isolated.
+   Fix: the sink went back to the 0.5/4 um long and 0.8/0.5 um short
+   fingers, with its trim table, so supply_ripple holds again, and
+   dnl_high is missed again (+1.50 LSB at tt sample 22, 4 of 40 samples
+   above +1.0, `signoff sim signoff/mbaquad.toml dnl --corner tt --samples
+   40`) and stands on the pending list. The bench changes of note 2.16
+   stay: the conversion block run starts its controls low and the
+   transistor strip runs at reltol 1e-5. With them and the old mirror the
+   model bench reads, model / transistors, tt 80 / 81 and 197 / 198,
+   ss_cold 80 / 80 and 196 / 197, ff_hot 78 / 79 and 195 / 196
+   (model_agreement 1 LSB at each corner; `signoff sim
+   signoff/mbaquad.toml model --corner tt,ss_cold,ff_hot --samples 0`). A
+   mirror that matches without a slow held bias is the next attempt.
+
 3. Logic, benches and sign-off
 ==============================
 

@@ -105,7 +105,8 @@ pending list of the sign-off configuration.
      - C_K and C_R from the array's unit cell, dummy loads on VTH, and a trim
        bench on core, vth and sink together.
      - The trim bench's span over step, printed by make trim, not judged
-       (0.98 to 1.02 in the committed table); all eight single-slope codes
+       (1.006 to 1.046 in the committed table, trim-range on the pending
+       list); all eight single-slope codes
        across every SAR step of the dnl bench's ramp, judged by the row
        missing_codes in each of the 40 mismatch samples.
    * - DR-9
