@@ -43,3 +43,21 @@ def test_garbled_time_fails():
 
 def test_missing_folder_fails(tmp_path):
     assert cpu_table.main([str(tmp_path / "none"), "--reference", "155"]) == 1
+
+
+def test_command_bench_sums_its_block_runs(tmp_path):
+    make_run(tmp_path, "model", "tt", "code_error_lsb = 1\n", name="command.log")
+    block = tmp_path / "spec" / "model" / "tt" / "cta"
+    block.mkdir()
+    (block / "cta.log").write_text("Total analysis time (seconds) = 70\n")
+    strip = tmp_path / "spec" / "model" / "tt" / "column"
+    strip.mkdir()
+    (strip / "column.log").write_text("Total analysis time (seconds) = 5\n")
+    assert cpu_table.bench_times(tmp_path)["model"] == [75.0]
+
+
+def test_bench_without_simulator_counts_zero_only_when_named(tmp_path):
+    make_run(tmp_path, "flow", "tt", "setup_slack_slow_ns = 37.4\n", name="command.log")
+    with pytest.raises(cpu_table.TimeError):
+        cpu_table.bench_times(tmp_path)
+    assert cpu_table.bench_times(tmp_path, no_simulator=["flow"])["flow"] == [0.0]

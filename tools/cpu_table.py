@@ -4,10 +4,13 @@
 # -----------------------------------------------------------------------------
 """Sum the ngspice analysis time of every run of a sign-off, by bench.
 
-Reads OUT/spec/BENCH/RUN/run.log (and command.log, whose decks print the
-same line) under each folder given, and prints one row a bench: runs,
-seconds, and the same in units of R, the reference analysis time given
-with --reference. A run log without its analysis time is an error.
+Reads OUT/spec/BENCH/RUN/run.log, or for a command bench every log under
+its run folder (its decks print the same line), under each folder given,
+and prints one row a bench: runs, seconds, and the same in units of R, the
+reference analysis time given with --reference. A run without an analysis
+time is an error, except for a bench named with --no-simulator, whose runs
+simulate no analog circuit (logic in Icarus, the OpenROAD flow) and count
+zero here.
 """
 
 import argparse
@@ -30,17 +33,28 @@ def analysis_seconds(text, name):
     return sum(values)
 
 
-def bench_times(folder):
+def run_logs(run):
+    """The deck's run.log, or every log of a command bench's run folder."""
+    if (run / "run.log").is_file():
+        return [run / "run.log"]
+    return sorted(path for path in run.rglob("*.log") if path.is_file())
+
+
+def bench_times(folder, no_simulator=()):
     """{bench: [seconds of each run]} under one sign-off output folder."""
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise TimeError(f"{folder}: no spec folder")
     times = {}
     for run in sorted(path for path in spec.glob("*/*") if path.is_dir()):
-        logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
+        logs = run_logs(run)
         if not logs:
             raise TimeError(f"{run}: no log")
-        seconds = sum(analysis_seconds(log.read_text(errors="replace"), str(log)) for log in logs)
+        if run.parent.name in no_simulator:
+            seconds = 0.0
+        else:
+            texts = [log.read_text(errors="replace") for log in logs]
+            seconds = analysis_seconds("\n".join(texts), str(run))
         times.setdefault(run.parent.name, []).append(seconds)
     if not times:
         raise TimeError(f"{folder}: no runs")
@@ -64,6 +78,8 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+", help="sign-off output folders")
     parser.add_argument("--reference", type=float, required=True,
                         help="R: analysis seconds of the reference run")
+    parser.add_argument("--no-simulator", default="",
+                        help="comma-separated benches that run no ngspice")
     arguments = parser.parse_args(argv)
     if not arguments.reference > 0:
         print("cpu_table: the reference must be positive", file=sys.stderr)
@@ -71,7 +87,7 @@ def main(argv=None):
     try:
         times = {}
         for folder in arguments.folders:
-            for bench, runs in bench_times(folder).items():
+            for bench, runs in bench_times(folder, arguments.no_simulator.split(",")).items():
                 times.setdefault(f"{Path(folder).name}/{bench}", []).extend(runs)
     except (TimeError, OSError) as error:
         print(f"cpu_table: {error}", file=sys.stderr)
