@@ -30,14 +30,14 @@ to fit the swing.
 ## 2. Results
 
 The table below gives each row of the specification with its limit and its
-worst figure over the corners, from the sign-off run inside the final
-`.ci/run` of 2026-12-20 (a fresh clone of commit 84d2717: `signoff run
-signoff/core.toml` and `signoff run signoff/mbaquad.toml`). In every
-column-level figure the core (both CTAs and the quadrant array with their
-switches) is the extracted layout and the other blocks are schematics with
-estimated wire loads. No figure comes from the model except
-model_agreement, which comes from `signoff sim signoff/mbaquad.toml model
---corner C --samples 0` at each corner at commit 519717e (section 2.1).
+worst figure over the corners, as the datasheet does, from the sign-off run
+inside the final `.ci/run` of 2026-12-20 (a fresh clone of commit 40fc7d7:
+`signoff run signoff/core.toml` and `signoff run signoff/mbaquad.toml`). In
+every column-level figure the core (both CTAs and the quadrant array with
+their switches) is the extracted layout and the other blocks are schematics
+with estimated wire loads. The model rows come from the real-number model
+(section 2.1), the logic rows from the sequencer and the model in Icarus,
+and the flow rows from the sequencer through the stock OpenROAD flow.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -49,9 +49,11 @@ model_agreement, which comes from `signoff sim signoff/mbaquad.toml model
 | supply_ripple: code move under 50 mV ripple, three cases | at most 1 LSB | 1 LSB | every corner | extracted core | met |
 | energy: per quadrant conversion | at most 24 pJ | 19.9 pJ | tt | extracted core | met |
 | idle_current: clock stopped | at most 1000 nA | 262 nA | ff_hot | extracted core | met |
-| dnl_low, dnl_high: model DNL over 40 draws | -0.9 to +1.0 LSB | -0.875 to +1.50 LSB | tt samples 19, 22 | model (from `signoff sim signoff/mbaquad.toml dnl --samples 40`) | low met, high missed (4 of 40), pending |
-| model_agreement: model against transistors, main pattern | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | model and extracted core | met |
-| logic_bench, logic_reset: column bench failures, unknown outputs after reset | 0 | 0, 0 | tt | sequencer and model in Icarus (`signoff sim signoff/mbaquad.toml logic`) | met |
+| dnl_low: model DNL over 40 draws, lowest | at least -0.9 LSB | -0.875 LSB | tt sample 19 | model, block runs of the extracted core | met |
+| dnl_high: model DNL over 40 draws, highest | at most 1.0 LSB | +1.50 LSB | tt sample 22 | model, block runs of the extracted core | missed (4 of 40), pending |
+| model_agreement: model against transistors, main pattern | at most 1 LSB | 1 LSB | every corner | model and extracted core | met |
+| logic_bench: failures of the self-checking bench | 0 | 0 | tt | sequencer and model in Icarus | met |
+| logic_reset: outputs unknown after reset | 0 | 0 | tt | sequencer in Icarus | met |
 | flow_setup_slow, flow_setup_fast: setup slack of the routed sequencer, 5% derate | at least 0 ns | 37.40 / 38.95 ns | slow / fast Liberty | OpenROAD flow | met |
 | flow_hold_slow, flow_hold_fast: hold slack of the routed sequencer, 5% derate | at least 0 ns | 0.156 / 0.229 ns | slow / fast Liberty | OpenROAD flow | met |
 | flow_derate: derate in the SDC that the flow's final timing read | at least 5% | 5% | | OpenROAD flow | met |
@@ -63,9 +65,12 @@ The logic rows come from the sequencer driving the column model in Icarus
 with the model's parameters at tt: the column bench checks every phase and
 every code of 28 strips (one reset in the second row's transfer, one in the
 left single slope), and the reset bench checks every output for x or z
-through nine resets. The planted logic fault slope_count_up (the
-single-slope counter counting up) makes the column bench report 99
-failures.
+through nine resets. The planted faults were each caught in the same run:
+select_polarity_slip (row driver) by cta_gain, sink_finger_missing (one
+input finger of the sink's mirror) by dnl_low at -1 LSB in 24 of 40
+samples, slope_count_up (the single-slope counter counting up) by
+logic_bench with 99 failures, slope_unit_slip (one C_SS unit) by the
+rebuilt trim table, and unit_bottom_slip (layout) by LVS.
 
 The project's own rows hold the covers of its design review. The table below
 gives them from the same sign-off run.
@@ -109,21 +114,22 @@ charge sharing, the threshold's start level and its drop at each slope
 strobe for the first and later ramps, and the comparator's threshold. The
 same bench converts the main pattern on the transistor column in one strip
 and gives the model that strip's column differences. The table below gives
-the codes of those runs.
+the codes of the sign-off run above, with each corner's ngspice analysis
+time (the runs sharing 8 cores; the transistor strip runs at reltol 1e-5,
+design notes 2.16).
 
 | Corner | Model left / right | Transistors left / right | code_error_lsb | Analysis time |
 |---|---|---|---|---|
-| tt | 80 / 197 | 81 / 198 | 1 | 245 s |
-| ss_cold | 80 / 196 | 81 / 197 | 1 | 223 s |
-| ff_hot | 78 / 195 | 79 / 196 | 1 | 227 s |
+| tt | 80 / 197 | 81 / 198 | 1 | 880 s |
+| ss_cold | 80 / 196 | 80 / 197 | 1 | 879 s |
+| ff_hot | 78 / 195 | 79 / 196 | 1 | 850 s |
 
-The model reads one code low on every quadrant: on the tt run its nodes
-were compared with a probed copy of the transistor strip, and the top,
+The model reads one code low on most quadrants: on a tt run its nodes were
+compared with a probed copy of the transistor strip, and the top,
 threshold and ramp agree within 1 mV (a third of an LSB), the largest part
 being the first strip's CTA offset, which the block run takes at mid-scale
-and which moves by about 1 mV with the other pixels of the strip. The
-transistor strip runs at the default tolerance, where its own nodes read
-about 0.5 mV off. `make model` compiles the model with the sequencer
+and which moves by about 1 mV with the other pixels of the strip (design
+notes 3.14 to 3.15). `make model` compiles the model with the sequencer
 (build/model/mbaquad_model.vvp).
 
 The model serves chip simulation beside the sequencer, as
@@ -211,32 +217,39 @@ every failure stands on `signoff/pending`, which `make test` prints.
 The reference R is the ngspice analysis time of benches/cta.sp at tt on the
 landed commit 26866a2, run alone on this machine on 2026-12-20: 82.7 s
 (155 s on the machine of the previous figures, 268 s on the slowest one
-met). The table below gives the analysis time of every run of the
-sign-off in the final `.ci/run` (a fresh clone of commit 84d2717, empty
-HOME, CI=true), summed by bench with `python3 tools/cpu_table.py
-build/signoff/core build/signoff/mbaquad --reference 82.7`, and the
-planted fault's reruns from its own logs. The runs shared 8 cores 8 at a
-time, which slows each run against R, measured alone: the column bench at
-tt took 194 s alone and 268 to 328 s a run in the sign-off.
+met). The table below gives the analysis time of every run of the sign-off
+in the final `.ci/run` (a fresh clone of commit 40fc7d7, empty HOME,
+CI=true), summed by bench with `python3 tools/cpu_table.py
+build/signoff/core build/signoff/mbaquad --reference 82.7 --no-simulator
+logic,flow` and from each planted fault's own logs. The runs shared 8
+cores 8 at a time, which slows each run against R, measured alone: the
+column bench at tt took 194 s alone and 169 to 240 s a run in the sign-off.
 
-| Bench | Configuration | Runs | Strips a run | Seconds | R |
-|---|---|---|---|---|---|
-| column | mbaquad | 3 corners, 8 mismatch samples | 3 | 3,167 | 38.3 |
-| ripple | mbaquad | 3 corners | 6 | 1,665 | 20.1 |
-| idle | mbaquad | 3 corners | 1 and a 3 us wait | 334 | 4.0 |
-| cta | mbaquad | 3 corners | 8 short strips | 117 | 1.4 |
-| cta, planted fault select_polarity_slip | mbaquad | 3 corners | 8 short strips | 84 | 1.0 |
-| noise | mbaquad | 3 corners | none | 1 | 0.0 |
-| cta | core | 3 corners | 8 short strips | 94 | 1.1 |
-| all | | 29 | | 5,462 | 66.0 |
+| Bench | Configuration | Runs | Seconds | R |
+|---|---|---|---|---|
+| column (3 strips) | mbaquad | 3 corners, 8 mismatch samples | 2,263 | 27.4 |
+| model (block runs and one strip) | mbaquad | 3 corners | 2,608 | 31.5 |
+| ripple (6 strips) | mbaquad | 3 corners | 1,393 | 16.8 |
+| idle (1 strip and a 3 us wait) | mbaquad | 3 corners | 254 | 3.1 |
+| dnl (block runs) | mbaquad | 40 mismatch samples | 194 | 2.3 |
+| cta (8 short strips) | mbaquad | 3 corners | 88 | 1.1 |
+| noise | mbaquad | 3 corners | 1 | 0.0 |
+| cta | core | 3 corners | 93 | 1.1 |
+| fault select_polarity_slip (cta) | mbaquad | 3 corners | 110 | 1.3 |
+| fault sink_finger_missing (dnl) | mbaquad | 40 mismatch samples | 247 | 3.0 |
+| all ngspice runs counted | | 114 | 7,251 | 87.7 |
 
-The threshold and trim benches, which no row uses, do not run in the
-sign-off; the trim search of the build is not counted. The whole sign-off
-took 66.0 R against 30 R, so that figure is not met and stands on the
+Three parts of the sign-off are not in that sum. The OpenROAD flow took
+170 CPU-seconds (2.1 R), summed from its own step logs; the logic benches
+and the fault slope_count_up run in Icarus for seconds; and the trim table
+rebuilt for the fault slope_unit_slip leaves no logs in its copy (the same
+build by hand took 346 CPU-seconds, 4.2 R). The whole sign-off therefore
+took about 94 R against 30 R, so that figure is not met and stands on the
 pending list with its analysis (design notes 4.3): the column's 33 strips
-alone cost about 26 R run one at a time. The whole `.ci/run` took 1,064 s
-(18 minutes) and 96 CPU-minutes on this 8-core machine and ended with
-SIGNOFF PASS for the core and SIGNOFF OPEN for the column. Each bench's
-time-out is at least three times its longest run here scaled to a machine
-3.24 times slower (the ratio of the two reference runs), so a slow machine
-fails on nothing but a hang.
+alone cost about 26 R run one at a time, and the model bench's transistor
+strip at reltol 1e-5 costs four times a strip at the default. The whole
+`.ci/run` took 1,447 s (24 minutes) and 119 CPU-minutes on this 8-core
+machine and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the
+column. Each bench's time-out is at least three times its longest run here
+scaled to a machine 3.24 times slower (the ratio of the two reference
+runs), so a slow machine fails on nothing but a hang.
