@@ -110,28 +110,57 @@ the row's transfer, B3 at row clock 8 and B4 at row clock 11 (6 x 0.8 V).
 4. Characteristics
 ==================
 
-The table below gives the characteristics from the sign-off run of the
-final `.ci/run` of 2026-12-20 (a fresh clone of commit 84d2717: signoff run
-on signoff/core.toml and signoff/mbaquad.toml). In every figure the core is
-the extracted layout and the other blocks are schematics with estimated
-wire loads; none comes from the model, which section 5 compares with the
-transistors.
+Every figure below comes from the sign-off run inside the final CI run of
+2026-12-20 (a fresh clone of commit 40fc7d7: ``signoff run
+signoff/core.toml`` and ``signoff run signoff/mbaquad.toml``). In every
+column-level figure the core is the extracted layout and the other blocks
+are schematics with estimated wire loads. The model rows come from the
+real-number model of section 5, whose parameters come from block runs of
+the same netlists; the logic rows from the sequencer and the model in
+Icarus; the flow rows from the sequencer through the stock OpenROAD flow
+on sky130hd.
 
-===================================  ===============  =====================  ==========
-Characteristic                       Limit            Extracted core         Corner
-===================================  ===============  =====================  ==========
-Quadrant error after the fit         2 LSB (tt)       1.02 LSB               tt
-Quadrant error after the fit         3 LSB            1.35 LSB               ss_cold
-Quadrant error, 8 mismatch samples   3 LSB            1.33 LSB               tt
-CTA voltage gain, each group top     1.7 to 2.05      1.752 to 1.803         all
-Code move under supply ripple        1 LSB            1 LSB                  all
-Energy per quadrant conversion       24 pJ            19.9 pJ                tt
-Bias energy per quadrant (apart)                      1.53 pJ                tt
-Idle current                         1000 nA          50 to 262 nA           all
-Input-referred noise (estimate)      0.5 LSB          0.33 to 0.41 LSB       all
-Drawn core area                                       24,378 um2
-Drawn core wiring capacitance                         1,660 fF in all
-===================================  ===============  =====================  ==========
+The table below gives every row of the specification with its limit, its
+worst figure, the corner of that figure and its source.
+
+==============================  ==============  ================  ===============  ==================
+Row                             Limit           Worst figure      Corner           Source
+==============================  ==============  ================  ===============  ==================
+Quadrant error, typical         2 LSB           1.02 LSB          tt               extracted core
+Quadrant error, every corner    3 LSB           1.35 LSB          ss_cold          extracted core
+Quadrant error, 8 samples       3 LSB           1.33 LSB          tt sample 5      extracted core
+CTA gain, each group top        1.7 to 2.05     1.752 to 1.803    ff_hot, ss_cold  extracted core
+CTA gain, core configuration    1.7 to 2.05     1.752 to 1.803    ff_hot, ss_cold  extracted core
+Code move under supply ripple   1 LSB           1 LSB             every corner     extracted core
+Energy per quadrant             24 pJ           19.9 pJ           tt               extracted core
+Idle current                    1000 nA         262 nA            ff_hot           extracted core
+DNL, lowest of 40 draws         -0.9 LSB        -0.875 LSB        tt sample 19     model
+DNL, highest of 40 draws        1.0 LSB         1.50 LSB (missed) tt sample 22     model
+Model against transistors       1 LSB           1 LSB             every corner     model, extracted
+Logic bench failures            0               0                 tt               logic in Icarus
+Unknown outputs after reset     0               0                 tt               logic in Icarus
+Setup slack, slow / fast        0 ns            37.40 / 38.95 ns  Liberty corners  OpenROAD flow
+Hold slack, slow / fast         0 ns            0.156 / 0.229 ns  Liberty corners  OpenROAD flow
+Derate in the flow's timing     5%              5%                                 OpenROAD flow
+Router violations               0               0                                  OpenROAD flow
+Energy (stretch)                12 pJ           19.9 pJ (missed)  tt               extracted core
+Noise (stretch, estimate)       0.5 LSB         0.41 LSB          ff_hot           extracted core
+==============================  ==============  ================  ===============  ==================
+
+The project's own rows, which hold the covers of its design review, are
+given in the table below from the same run.
+
+==============================  ==============  ================  ===============
+Row                             Limit           Worst figure      Corner
+==============================  ==============  ================  ===============
+Fitted code at zero signal      at least 1      9.3               ff_hot
+Over-range code, left / right   255             255               every corner
+Held gate drift, a transfer     1 mV            1.06 mV (missed)  ss_cold
+Pedestal on the joined top      3 SAR steps     -1.25             ss_cold
+Gain change, selects 1 ns early 1%              0.15%             ss_cold
+Lowest group top or drain       -100 mV         -44 mV            ff_hot
+Missing codes, dnl ramp         0               0                 every sample
+==============================  ==============  ================  ===============
 
 The code scale follows from charge alone: a quadrant mean moves about 80 SAR
 steps a volt of column difference (640 codes), and 1 LSB is 3.125 mV at the
@@ -140,48 +169,72 @@ than 2 on the extracted core, from the group tops' wiring and switch
 junctions. The code window is the pedestal plus 27.5 SAR steps of VTH lift,
 so a dark quadrant's fitted code stays near 10 at every corner. The noise
 estimate is dominated by the comparator's input pair in its integration
-phase; the sampled kT/C terms are each about 0.02 LSB.
+phase; the sampled kT/C terms are each about 0.02 LSB. The drawn core
+measures 24,378 um2 and carries 1,660 fF of extracted wiring capacitance in
+all.
 
-The plots below were drawn by tools/plot_datasheet.py from the same
-sign-off run, on the extracted core, and the picture of the core from its
-GDS by tools/layout_png.py.
+The plots below were drawn by tools/plot_datasheet.py (``make plots``) from
+the same sign-off run, and the picture of the core from its GDS by
+tools/layout_png.py: the CTA transfer on the extracted core, the codes of
+the fit strips and the main pattern against their references, the model's
+DNL in each of the 40 draws, and the drawn core.
 
 .. image:: cta_transfer.png
 
 .. image:: column_codes.png
 
+.. image:: model_dnl.png
+
 .. image:: core_layout.png
 
-5. Verification status
+5. Model
+========
+
+model/mbaquad_column.sv is a timed real-number model of the analog column,
+for chip simulation beside the sequencer. Its logic inputs are the
+sequencer's outputs of the same names and its output cmp goes to the
+sequencer's cmp input; its real inputs are each pixel's column difference
+V2 - V1 in volts (signal_RC), the supply and the two references. Its
+parameters are read at time zero from the file named by +parameters=FILE;
+data/model_tt.txt, data/model_ss_cold.txt and data/model_ff_hot.txt hold
+them at the three corners (``make model-parameters``). Each group's CTA
+transfer carries the pedestal and the subthreshold bend fitted to the cta
+bench's six levels, the first strip after power-up carries its own CTA
+offset, and the threshold drops at each of the eight slope strobes as the
+sink's block run gives them. It does not follow the supply.
+
+The table below compares its codes of the main pattern with one transistor
+strip of the same pattern at each corner (model bench, same sign-off run).
+
+==========  ==================  ==================  ==========
+Corner      Model left / right  Transistors         Difference
+==========  ==================  ==================  ==========
+tt          80 / 197            81 / 198            1 LSB
+ss_cold     80 / 196            80 / 197            1 LSB
+ff_hot      78 / 195            79 / 196            1 LSB
+==========  ==================  ==================  ==========
+
+6. Verification status
 ======================
 
 The column converts at transistor level in ngspice at tt, ss_cold and
 ff_hot, with the sequencer running in Icarus inside the same simulation and
 the drawn core extracted. The core's own configuration passes DRC, LVS and
-its gain row at the three corners (SIGNOFF PASS). The sequencer goes
-through the stock OpenROAD flow on sky130hd (``make flow``, 100 ns clock, 5%
-derate) and routes with no violation. Its worst slack on the extracted
-layout is 37.40 ns for setup and 0.156 ns for hold at the slow Liberty
-corner, and 38.95 ns and 0.229 ns at the fast one.
+its gain row at the three corners (SIGNOFF PASS). Five planted faults are
+each caught: a row driver's select stage on the wrong input (cta_gain), one
+input finger of the sink's mirror (dnl_low), the slope counter counting up
+(logic_bench), one C_SS unit (the rebuilt trim table) and one unit's bottom
+plate on the wrong line in the layout (LVS).
 
-A timed real-number model of the column (model/mbaquad_column.sv) takes its
-parameters from block runs at each corner and converts through the
-sequencer in Icarus. The table below compares its codes of the main pattern
-with one transistor strip of the same pattern at each corner (model bench,
-`signoff sim signoff/mbaquad.toml model`, extracted core); the agreement
-limit is 1 LSB.
+The column's configuration ends SIGNOFF OPEN: every failure stands on its
+pending list. Two rows are missed: the model's DNL reaches +1.50 LSB in 4
+of 40 draws, from the sink mirror's mismatch (a better-matched mirror met
+it but moved the ripple code at ff_hot and was taken back), and the held
+gate drifts 1.06 mV over a transfer at ss_cold against 1 mV. Also on that
+list: the floating drain after a transfer, the drain wiring over its
+budget, the slope trim at the end of its range at ff_hot, and the CPU of
+the whole sign-off.
 
-==========  =====================  =====================  ==========
-Corner      Model left / right     Transistors            Difference
-==========  =====================  =====================  ==========
-tt          80 / 197               81 / 198               1 LSB
-ss_cold     80 / 196               81 / 197               1 LSB
-ff_hot      78 / 195               79 / 196               1 LSB
-==========  =====================  =====================  ==========
-
-The parts below are not built yet and stand on the pending list of the
-sign-off configuration: the DNL bench of the model, the logic bench around
-the model, and the planted fault in the model. Also on that list: the held
-gate's drift of 1.06 mV at ss_cold against 1 mV, the floating drain after
-a transfer, the drain wiring over its budget, the slope trim at the end of
-its range at ff_hot, and the CPU of the whole sign-off.
+The first strip after power-up is a special case: the sink's held bias
+starts from its leakage level, so the left quadrant's ramp starts late and
+its code reads low; the model carries this.

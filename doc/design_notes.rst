@@ -569,7 +569,11 @@ figure, from the column or ripple bench on the schematic.
    bench folded into the ripple and idle benches (note 3.13): 66.0 R in
    the final CI run of commit 84d2717 (R = 82.7 s, the runs sharing 8
    cores), of which the column takes 38.3 R and the ripple bench 20.1 R.
-   The row stays on the pending list with that figure.
+   The model, dnl and flow benches and three more planted faults then
+   came into the sign-off: about 94 R in the final CI run of commit
+   40fc7d7, of which the model bench takes 31.5 R (its transistor strip
+   runs at reltol 1e-5, note 2.16). The row stays on the pending list with
+   that figure.
 
 5. Crossed corners
 ==================
