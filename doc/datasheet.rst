@@ -123,44 +123,44 @@ on sky130hd.
 The table below gives every row of the specification with its limit, its
 worst figure, the corner of that figure and its source.
 
-==============================  ==============  ================  ===============  ==================
-Row                             Limit           Worst figure      Corner           Source
-==============================  ==============  ================  ===============  ==================
-Quadrant error, typical         2 LSB           1.02 LSB          tt               extracted core
-Quadrant error, every corner    3 LSB           1.35 LSB          ss_cold          extracted core
-Quadrant error, 8 samples       3 LSB           1.33 LSB          tt sample 5      extracted core
-CTA gain, each group top        1.7 to 2.05     1.752 to 1.803    ff_hot, ss_cold  extracted core
-CTA gain, core configuration    1.7 to 2.05     1.752 to 1.803    ff_hot, ss_cold  extracted core
-Code move under supply ripple   1 LSB           1 LSB             every corner     extracted core
-Energy per quadrant             24 pJ           19.9 pJ           tt               extracted core
-Idle current                    1000 nA         262 nA            ff_hot           extracted core
-DNL, lowest of 40 draws         -0.9 LSB        -0.875 LSB        tt sample 19     model
-DNL, highest of 40 draws        1.0 LSB         1.50 LSB (missed) tt sample 22     model
-Model against transistors       1 LSB           1 LSB             every corner     model, extracted
-Logic bench failures            0               0                 tt               logic in Icarus
-Unknown outputs after reset     0               0                 tt               logic in Icarus
-Setup slack, slow / fast        0 ns            37.40 / 38.95 ns  Liberty corners  OpenROAD flow
-Hold slack, slow / fast         0 ns            0.156 / 0.229 ns  Liberty corners  OpenROAD flow
-Derate in the flow's timing     5%              5%                                 OpenROAD flow
-Router violations               0               0                                  OpenROAD flow
-Energy (stretch)                12 pJ           19.9 pJ (missed)  tt               extracted core
-Noise (stretch, estimate)       0.5 LSB         0.41 LSB          ff_hot           extracted core
-==============================  ==============  ================  ===============  ==================
+==============================  ==============  ==================  ===============  ==================
+Row                             Limit           Worst figure        Corner           Source
+==============================  ==============  ==================  ===============  ==================
+Quadrant error, typical         2 LSB           1.02 LSB            tt               extracted core
+Quadrant error, every corner    3 LSB           1.35 LSB            ss_cold          extracted core
+Quadrant error, 8 samples       3 LSB           1.33 LSB            tt sample 5      extracted core
+CTA gain, each group top        1.7 to 2.05     1.752 to 1.803      ff_hot, ss_cold  extracted core
+CTA gain, core configuration    1.7 to 2.05     1.752 to 1.803      ff_hot, ss_cold  extracted core
+Code move under supply ripple   1 LSB           1 LSB               every corner     extracted core
+Energy per quadrant             24 pJ           19.9 pJ             tt               extracted core
+Idle current                    1000 nA         262 nA              ff_hot           extracted core
+DNL, lowest of 40 draws         -0.9 LSB        -0.875 LSB          tt sample 19     model
+DNL, highest of 40 draws        1.0 LSB         1.50 LSB (missed)   tt sample 22     model
+Model against transistors       1 LSB           1 LSB               every corner     model, extracted
+Logic bench failures            0               0                   tt               logic in Icarus
+Unknown outputs after reset     0               0                   tt               logic in Icarus
+Setup slack, slow / fast        0 ns            37.40 / 38.95 ns    Liberty corners  OpenROAD flow
+Hold slack, slow / fast         0 ns            0.156 / 0.229 ns    Liberty corners  OpenROAD flow
+Derate in the flow's timing     5%              5%                                   OpenROAD flow
+Router violations               0               0                                    OpenROAD flow
+Energy (stretch)                12 pJ           19.9 pJ (missed)    tt               extracted core
+Noise (stretch, estimate)       0.5 LSB         0.41 LSB            ff_hot           extracted core
+==============================  ==============  ==================  ===============  ==================
 
 The project's own rows, which hold the covers of its design review, are
 given in the table below from the same run.
 
-==============================  ==============  ================  ===============
-Row                             Limit           Worst figure      Corner
-==============================  ==============  ================  ===============
-Fitted code at zero signal      at least 1      9.3               ff_hot
-Over-range code, left / right   255             255               every corner
-Held gate drift, a transfer     1 mV            1.06 mV (missed)  ss_cold
-Pedestal on the joined top      3 SAR steps     -1.25             ss_cold
-Gain change, selects 1 ns early 1%              0.15%             ss_cold
-Lowest group top or drain       -100 mV         -44 mV            ff_hot
-Missing codes, dnl ramp         0               0                 every sample
-==============================  ==============  ================  ===============
+===============================  ==============  ==================  ===============
+Row                              Limit           Worst figure        Corner
+===============================  ==============  ==================  ===============
+Fitted code at zero signal       at least 1      9.3                 ff_hot
+Over-range code, left / right    255             255                 every corner
+Held gate drift, a transfer      1 mV            1.06 mV (missed)    ss_cold
+Pedestal on the joined top       3 SAR steps     -1.25               ss_cold
+Gain change, selects 1 ns early  1%              0.15%               ss_cold
+Lowest group top or drain        -100 mV         -44 mV              ff_hot
+Missing codes, dnl ramp          0               0                   every sample
+===============================  ==============  ==================  ===============
 
 The code scale follows from charge alone: a quadrant mean moves about 80 SAR
 steps a volt of column difference (640 codes), and 1 LSB is 3.125 mV at the
@@ -236,5 +236,6 @@ budget, the slope trim at the end of its range at ff_hot, and the CPU of
 the whole sign-off.
 
 The first strip after power-up is a special case: the sink's held bias
-starts from its leakage level, so the left quadrant's ramp starts late and
-its code reads low; the model carries this.
+starts from its leakage level, so its first ramp spans 0.97 to 0.98 of a
+SAR step against 0.99 to 1.02 for later ramps (model bench's block runs,
+same sign-off run); the model carries this.

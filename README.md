@@ -162,11 +162,12 @@ pixel is its photodiode difference at the two sampling instants, so the
 follower's error is judged. The two plots below were drawn by
 tools/plot_datasheet.py (`make plots`) from the sign-off run of the final
 `.ci/run` above: the CTA transfer on the extracted core at the three
-corners, and the codes of the fit strips and the main pattern against their
-references.
+corners, the codes of the fit strips and the main pattern against their
+references, and the model's DNL in each of the 40 mismatch draws.
 
 ![CTA transfer](doc/cta_transfer.png)
 ![Column codes](doc/column_codes.png)
+![Model DNL](doc/model_dnl.png)
 
 ## 3. Use
 
