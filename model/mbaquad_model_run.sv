@@ -51,32 +51,18 @@ module mbaquad_model_run;
     logic       valid, quadrant;
     logic [7:0] expected_left, expected_right;
 
-    mbaquad_sequencer sequencer (
-        .clk (clk), .rst_n (rst_n), .start (start), .cmp (cmp),
-        .clamp (clamp), .auto_zero (auto_zero), .select_row0 (select_row0),
-        .select_row1 (select_row1), .top_reset (top_reset), .average (average),
-        .offset4_row (offset4_row), .offset3_row (offset3_row),
-        .bits_left (bits_left), .bits_right (bits_right), .pixel_reset (pixel_reset),
-        .row_select (row_select), .mux_left (mux_left), .mux_right (mux_right),
-        .vth_precharge (vth_precharge), .vth_step (vth_step), .ramp_enable (ramp_enable),
-        .ramp_reset (ramp_reset), .cmp_clock (cmp_clock),
-        .code (code), .valid (valid), .quadrant (quadrant)
-    );
+    mbaquad_sequencer sequencer (.*);
 
     mbaquad_column_model column (
-        .clamp (clamp), .auto_zero (auto_zero), .select_row0 (select_row0),
-        .select_row1 (select_row1), .top_reset (top_reset), .average (average),
-        .offset4_row (offset4_row), .offset3_row (offset3_row),
-        .bits_left (bits_left), .bits_right (bits_right), .pixel_reset (pixel_reset),
-        .row_select (row_select), .mux_left (mux_left), .mux_right (mux_right),
-        .vth_precharge (vth_precharge), .vth_step (vth_step), .ramp_enable (ramp_enable),
-        .ramp_reset (ramp_reset), .cmp_clock (cmp_clock),
-        .signal_00 (signal[0][0]), .signal_01 (signal[0][1]),
-        .signal_02 (signal[0][2]), .signal_03 (signal[0][3]),
-        .signal_10 (signal[1][0]), .signal_11 (signal[1][1]),
-        .signal_12 (signal[1][2]), .signal_13 (signal[1][3]),
-        .supply (supply), .reference_high (reference_high), .reference_low (reference_low),
-        .cmp (cmp), .expected_left (expected_left), .expected_right (expected_right)
+        .*,
+        .signal_00 (signal[0][0]),
+        .signal_01 (signal[0][1]),
+        .signal_02 (signal[0][2]),
+        .signal_03 (signal[0][3]),
+        .signal_10 (signal[1][0]),
+        .signal_11 (signal[1][1]),
+        .signal_12 (signal[1][2]),
+        .signal_13 (signal[1][3])
     );
 
     // ------------------------------------------------------------ stimulus

@@ -33,34 +33,7 @@ module reset_bench;
     wire  [7:0] code;
     wire        valid, quadrant;
 
-    mbaquad_sequencer sequencer (
-        .clk           (clk),
-        .rst_n         (rst_n),
-        .start         (start),
-        .cmp           (cmp),
-        .clamp         (clamp),
-        .auto_zero     (auto_zero),
-        .select_row0   (select_row0),
-        .select_row1   (select_row1),
-        .top_reset     (top_reset),
-        .average       (average),
-        .offset4_row   (offset4_row),
-        .offset3_row   (offset3_row),
-        .bits_left     (bits_left),
-        .bits_right    (bits_right),
-        .pixel_reset   (pixel_reset),
-        .row_select    (row_select),
-        .mux_left      (mux_left),
-        .mux_right     (mux_right),
-        .vth_precharge (vth_precharge),
-        .vth_step      (vth_step),
-        .ramp_enable   (ramp_enable),
-        .ramp_reset    (ramp_reset),
-        .cmp_clock     (cmp_clock),
-        .code          (code),
-        .valid         (valid),
-        .quadrant      (quadrant)
-    );
+    mbaquad_sequencer sequencer (.*);
 
     // ------------------------------------------------------------ column model
     // main pattern on every strip
@@ -69,41 +42,7 @@ module reset_bench;
     real        supply = SUPPLY, reference_high = REFERENCE_HIGH, reference_low = REFERENCE_LOW;
     wire  [7:0] expected_left, expected_right;
 
-    mbaquad_column_model column (
-        .clamp          (clamp),
-        .auto_zero      (auto_zero),
-        .select_row0    (select_row0),
-        .select_row1    (select_row1),
-        .top_reset      (top_reset),
-        .average        (average),
-        .offset4_row    (offset4_row),
-        .offset3_row    (offset3_row),
-        .bits_left      (bits_left),
-        .bits_right     (bits_right),
-        .pixel_reset    (pixel_reset),
-        .row_select     (row_select),
-        .mux_left       (mux_left),
-        .mux_right      (mux_right),
-        .vth_precharge  (vth_precharge),
-        .vth_step       (vth_step),
-        .ramp_enable    (ramp_enable),
-        .ramp_reset     (ramp_reset),
-        .cmp_clock      (cmp_clock),
-        .signal_00      (signal_00),
-        .signal_01      (signal_01),
-        .signal_02      (signal_02),
-        .signal_03      (signal_03),
-        .signal_10      (signal_10),
-        .signal_11      (signal_11),
-        .signal_12      (signal_12),
-        .signal_13      (signal_13),
-        .supply         (supply),
-        .reference_high (reference_high),
-        .reference_low  (reference_low),
-        .cmp            (cmp),
-        .expected_left  (expected_left),
-        .expected_right (expected_right)
-    );
+    mbaquad_column_model column (.*);
 
     // every sequencer output, most significant first
     wire [OUTPUTS-1:0] outputs = {clamp, auto_zero, select_row0, select_row1, top_reset, average,
