@@ -46,7 +46,8 @@ def test_missing_folder_fails(tmp_path):
 
 
 def test_command_bench_sums_its_block_runs(tmp_path):
-    make_run(tmp_path, "model", "tt", "code_error_lsb = 1\n", name="command.log")
+    make_run(tmp_path, "model", "tt", "Total analysis time (seconds) = 70\n"
+             "Total analysis time (seconds) = 5\ncode_error_lsb = 1\n", name="command.log")
     block = tmp_path / "spec" / "model" / "tt" / "cta"
     block.mkdir()
     (block / "cta.log").write_text("Total analysis time (seconds) = 70\n")

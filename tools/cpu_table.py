@@ -4,8 +4,9 @@
 # -----------------------------------------------------------------------------
 """Sum the ngspice analysis time of every run of a sign-off, by bench.
 
-Reads OUT/spec/BENCH/RUN/run.log, or for a command bench every log under
-its run folder (its decks print the same line), under each folder given,
+Reads OUT/spec/BENCH/RUN/run.log, or for a command bench every log of its
+block runs under its run folder (its decks print the same line), under each
+folder given,
 and prints one row a bench: runs, seconds, and the same in units of R, the
 reference analysis time given with --reference. A run without an analysis
 time is an error, except for a bench named with --no-simulator, whose runs
@@ -34,10 +35,17 @@ def analysis_seconds(text, name):
 
 
 def run_logs(run):
-    """The deck's run.log, or every log of a command bench's run folder."""
+    """The deck's run.log, or the logs of a command bench's block runs.
+
+    The sign-off keeps a command's printout in command.log, where the model
+    and dnl benches repeat their block runs' analysis times: it counts only
+    when the command left no log of its own.
+    """
     if (run / "run.log").is_file():
         return [run / "run.log"]
-    return sorted(path for path in run.rglob("*.log") if path.is_file())
+    logs = sorted(path for path in run.rglob("*.log") if path.is_file())
+    blocks = [path for path in logs if path != run / "command.log"]
+    return blocks or logs
 
 
 def bench_times(folder, no_simulator=()):
