@@ -9,6 +9,7 @@ CORNERS   = tt ss_cold ff_hot
 RTL       = rtl/mbaquad_sequencer.sv rtl/mbaquad_cosim.sv
 COSIM     = build/rtl/mbaquad_cosim.vvp
 MODEL_SV  = rtl/mbaquad_sequencer.sv model/mbaquad_column.sv model/mbaquad_model_run.sv
+MODEL_SVH = model/mbaquad_column_run.svh
 MODEL     = build/model/mbaquad_model.vvp
 TRIM      = build/trim/trim.csv build/trim/trim.spice
 JOBS     ?= $(shell nproc)
@@ -43,9 +44,9 @@ $(COSIM): $(RTL)
 
 model: $(MODEL)
 
-$(MODEL): $(MODEL_SV)
+$(MODEL): $(MODEL_SV) $(MODEL_SVH)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ -s mbaquad_model_run $(MODEL_SV)
+	iverilog -g2012 -Wall -I model -o $@ -s mbaquad_model_run $(MODEL_SV)
 
 # The model's parameter file at each corner, for chip simulation and the
 # logic bench, from the model bench's block runs; renews data/model_*.txt.

@@ -18,7 +18,8 @@ model column bench -- whole column at transistor level, main strip
 .param treset = 125n
 .param tstart = 200n
 .param strips = 1
-.param tstop  = {tstart + strips*tstrip + 2*tclk}
+* the strip's last code is logged at the clock's fall 50 ns before the end
+.param tstop  = {tstart + strips*tstrip}
 .param tclockstop = {2*tstop}
 .csparam tstop  = {tstop}
 .csparam tstart = {tstart}

@@ -514,6 +514,90 @@ another run is named.
    Fix: the bench no longer writes it; the model stops on any unknown or
    missing parameter, so such a slip fails loudly.
 
+3.17 Tolerance of the model bench's transistor strip
+   Cause: the strip runs at reltol 1e-5 (note 2.16) and takes about 300 s
+   a corner, three times the same strip at the default tolerance, and a
+   third of the sign-off's CPU with its block runs. Looser tolerances and
+   other options were measured on the strip alone, and none gave the 1e-5
+   strip's codes at every corner more cheaply.
+   Fix: reltol 1e-5 stays. The strip now stops at the end of its strip
+   (5.6 us); it ran two clocks of the next strip after the last code,
+   because the deck holds start high. The time points before the new
+   stop are those of the old run, so the codes and column differences are
+   unchanged, and the strip takes about 3.5 % less.
+
+   The table below gives the strip at each change: analysis time,
+   accepted time points, the transistor codes, the model's codes on that
+   strip's column differences (with the corner's parameters of the final
+   CI run), and the comparator's input 1 ns before the first SAR strobe
+   against the 1e-5 strip. The runs used exploration copies of the
+   expanded deck of the final CI run, with the comparator's nodes saved,
+   run directly by ngspice two at a time beside other runs, so seconds
+   compare only roughly.
+
+   ========= ============= ======== ======== ============ ============ ==========
+   Corner    Change        Seconds  Points   Transistors  Model        Input (mV)
+   ========= ============= ======== ======== ============ ============ ==========
+   tt        reltol 1e-5   331      20,792   81 / 198     80 / 197     0
+   tt        itl4 30       269      20,792   81 / 198     80 / 197     0
+   tt        reltol 1e-4   181      11,205   81 / 198     80 / 197     +0.20
+   tt        reltol 1e-3   106      5,928    81 / 198     80 / 197     +0.64
+   ss_cold   reltol 3e-6   423      28,935   80 / 197     80 / 196     -0.05
+   ss_cold   reltol 1e-5   290      20,990   80 / 197     80 / 196     0
+   ss_cold   trtol 20      299      20,990   80 / 197     80 / 196     0
+   ss_cold   trtol 70      306      20,990   80 / 197     80 / 196     0
+   ss_cold   itl4 30       276      20,990   80 / 197     80 / 196     0
+   ss_cold   reltol 3e-5   205      15,588   81 / 197     80 / 196     +0.17
+   ss_cold   reltol 1e-4   163      11,304   81 / 197     80 / 196     +0.14
+   ss_cold   reltol 1e-3   101      5,914    81 / 197     80 / 196     +0.11
+   ff_hot    reltol 1e-5   289               79 / 196     78 / 195
+   ff_hot    reltol 1e-4   186      10,916   79 / 196     78 / 195
+   ========= ============= ======== ======== ============ ============ ==========
+
+   The ff_hot strip at 1e-5 is the final CI run's (seconds from its log).
+   The changed rows keep reltol 1e-5 except where the change is reltol.
+
+   At ss_cold the left conversion decides at the seventh slope strobe
+   within about 0.1 mV (0.04 LSB) of the comparator's threshold. One
+   nanosecond before that strobe the input read -0.752 mV at 1e-5 and did
+   not flip; it read -0.652 and -0.600 mV at 1e-4 and 3e-5, and -0.762 mV
+   at 1e-3, and flipped each time, so the left code reads 81 instead of 80.
+   At 3e-6 it read -0.781 mV and did not flip, so the 1e-5 strip stays
+   within 0.05 mV of a tighter one and remains the reference. The looser
+   tolerances shift the array top already before the SAR begins, in the
+   sampling and transfer phases; at 1e-3 the decision itself moves too,
+   with the input unchanged. Half a nanosecond and 1 ns after each slope
+   strobe the comparator's differential input had moved alike at 1e-3, 1e-4
+   and 1e-5 at tt, within 0.15 mV; 0.2 ns after it, on the clock's edge,
+   the reading scatters by 1 to 3 mV between like strobes at every
+   tolerance, 1e-5 included, because it falls between time points. The
+   model_agreement figure would hold at 1 LSB with any of these strips, but
+   a strip whose codes move with the tolerance is no reference for the
+   model, so none of them was taken.
+
+   No option loosens the time step apart from reltol. ngspice sets trtol
+   to 1 in a circuit with XSPICE devices (its log says so), so trtol 20
+   and 70 gave the same points as the default. itl4 30 gave the same
+   points too, so no step is cut by a Newton failure. reltol cannot be
+   set for part of a transient: on a test deck, an option command between
+   a stop and resume left the time points of the first tolerance. With
+   KLU at 1e-5 the strip stepped at about 0.2 ns and had reached 3.47 us
+   of 5.8 us after 540 s; it was stopped.
+
+   Commands: `ngspice -b column.sp` in each copy's folder, with
+   `.option reltol=...` (and trtol, itl4 or klu) in place of the deck's
+   and `rusage tranpoints` after the transient; the model codes from the
+   model run top with the CI run's parameters.txt and the strip's eight
+   differences. After the fix the model bench at tt (`signoff sim
+   signoff/mbaquad.toml model --corner tt --samples 0 -j 1`) prints every
+   figure of the final CI run unchanged (codes, model / transistors,
+   80 / 81 and 197 / 198, the same column differences and parameters); its
+   strip saved 16,008 rows against 16,567 and took 260 s against 299 s.
+   At ss_cold and ff_hot (the same command, `--corner ss_cold,ff_hot`) the
+   figures are unchanged as well (80 / 80 and 196 / 197, 78 / 79 and
+   195 / 196, model_agreement 1 LSB), with 15,993 rows against 16,586 and
+   15,670 against 16,211.
+
 4. Limits missed on the way
 ===========================
 
@@ -574,6 +658,12 @@ figure, from the column or ripple bench on the schematic.
    40fc7d7, of which the model bench takes 31.5 R (its transistor strip
    runs at reltol 1e-5, note 2.16). The row stays on the pending list with
    that figure.
+   Attempt 5: looser tolerances and other simulator options on the model
+   bench's transistor strip (note 3.17). Each one that cut time points
+   moved a code at ss_cold, where the left conversion decides within
+   0.1 mV of the comparator's threshold, so the strip keeps reltol 1e-5;
+   only its stop time was trimmed, about 3.5 % of the strip (about 0.4 R
+   over the three corners).
 
 5. Crossed corners
 ==================

@@ -2,9 +2,7 @@
 # test_dnl_bench.py -- the dnl bench script on known block logs
 # -----------------------------------------------------------------------------
 import importlib.util
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,11 +12,14 @@ ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "dnl_bench.py"
 CASES  = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 spec = importlib.util.spec_from_file_location("dnl_bench", SCRIPT)
 dnl_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dnl_bench)
 
+import fake_spice  # noqa: E402
+from fake_spice import figures  # noqa: E402
 from model_bench import transfer  # noqa: E402
 from trim_search import parse_figures  # noqa: E402
 
@@ -165,39 +166,9 @@ def test_garbled_record_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- whole script
-def fake_ngspice(tmp_path, ramp_log, extra=""):
-    """A simulator that prints the known log of the deck it is given."""
-    folder = tmp_path / "bin"
-    folder.mkdir(exist_ok=True)
-    program = folder / "ngspice"
-    program.write_text(f"""#!/bin/sh
-case "$2" in
-  array.sp) cat '{ARRAY}' ;;
-  ramp.sp)  cat '{ramp_log}' ;;
-esac
-{extra}
-""")
-    program.chmod(0o755)
-    return folder
-
-
 def run_script(tmp_path, ramp_log=RAMP, extra="", with_env=True):
-    env = dict(os.environ)
-    env["PATH"] = f"{fake_ngspice(tmp_path, ramp_log, extra)}{os.pathsep}{env['PATH']}"
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        env.pop(name, None)
-    if with_env:
-        env["SIGNOFF_HEADER"] = str(tmp_path / "header.spice")
-        env["SIGNOFF_NETLIST"] = str(tmp_path / "cells.spice")
-        env["SIGNOFF_DIR"] = str(tmp_path)
-        env["SIGNOFF_VDD"] = "1.8"
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                          env=env, timeout=300)
-
-
-def figures(result):
-    return dict(line.split(" = ") for line in result.stdout.splitlines()
-                if " = " in line and not line.startswith("Total"))
+    logs = {"array.sp": ARRAY, "ramp.sp": ramp_log}
+    return fake_spice.run_script(SCRIPT, tmp_path, logs, extra, with_env)
 
 
 def test_ideal_converter_reads_flat(tmp_path):
@@ -214,6 +185,14 @@ def test_ideal_converter_reads_flat(tmp_path):
     assert -0.15 <= float(values["dnl_min_lsb"]) <= 0.0
     assert 0.0 <= float(values["dnl_max_lsb"]) <= 0.15
     assert (tmp_path / "model" / "ramp.txt").is_file()
+
+
+def test_block_runs_and_model_through_the_model_bench(tmp_path):
+    assert run_script(tmp_path).returncode == 0
+    for name in ("array", "ramp"):
+        assert "set num_threads=1" in (tmp_path / name / ".spiceinit").read_text()
+        assert not (tmp_path / name / "mbaquad_cosim.vvp").exists()
+    assert (tmp_path / "model" / "mbaquad_ramp_run.vvp").is_file()
 
 
 def test_short_ramp_widens_the_count_zero_code(tmp_path):

@@ -1,8 +1,6 @@
 # -----------------------------------------------------------------------------
 # test_model_bench.py -- the model bench script on known block logs
 # -----------------------------------------------------------------------------
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,46 +9,23 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "model_bench.py"
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "tools"))
 
-
-def fake_ngspice(tmp_path, column_log, extra=""):
-    """A simulator that prints the known log of the deck it is given."""
-    folder = tmp_path / "bin"
-    folder.mkdir(exist_ok=True)
-    program = folder / "ngspice"
-    program.write_text(f"""#!/bin/sh
-case "$2" in
-  cta.sp)        cat '{CASES / "model_cta_known.log"}' ;;
-  conversion.sp) cat '{CASES / "model_conversion_known.log"}' ;;
-  threshold.sp)  cat '{CASES / "model_threshold_known.log"}' ;;
-  column.sp)     cat '{column_log}' ;;
-esac
-{extra}
-""")
-    program.chmod(0o755)
-    return folder
+import fake_spice  # noqa: E402
+import model_bench  # noqa: E402
+from fake_spice import figures  # noqa: E402
 
 
 def run_script(tmp_path, column_log=CASES / "model_column_known.log", extra="", with_env=True):
-    env = dict(os.environ)
-    env["PATH"] = f"{fake_ngspice(tmp_path, column_log, extra)}{os.pathsep}{env['PATH']}"
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        env.pop(name, None)
     cosim = tmp_path / "cosim.vvp"
     cosim.write_text("stand-in\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
-    if with_env:
-        env["SIGNOFF_HEADER"] = str(tmp_path / "header.spice")
-        env["SIGNOFF_NETLIST"] = str(tmp_path / "cells.spice")
-        env["SIGNOFF_DIR"] = str(tmp_path)
-        env["SIGNOFF_VDD"] = "1.8"
-    return subprocess.run([sys.executable, str(SCRIPT), "--cosim", str(cosim)],
-                          capture_output=True, text=True, env=env, timeout=300)
-
-
-def figures(result):
-    return dict(line.split(" = ") for line in result.stdout.splitlines()
-                if " = " in line and not line.startswith("Total"))
+    logs = {"cta.sp":        CASES / "model_cta_known.log",
+            "conversion.sp": CASES / "model_conversion_known.log",
+            "threshold.sp":  CASES / "model_threshold_known.log",
+            "column.sp":     column_log}
+    return fake_spice.run_script(SCRIPT, tmp_path, logs, extra, with_env, ["--cosim", str(cosim)])
 
 
 def test_known_logs_give_the_known_error(tmp_path):
@@ -109,3 +84,22 @@ def test_missing_code_fails(tmp_path):
 
 def test_outside_signoff_fails(tmp_path):
     assert run_script(tmp_path, with_env=False).returncode != 0
+
+
+def test_only_the_column_gets_the_logic(tmp_path):
+    assert run_script(tmp_path).returncode == 0
+    for name in ("cta", "conversion", "threshold", "column"):
+        assert "set num_threads=1" in (tmp_path / name / ".spiceinit").read_text()
+        assert (tmp_path / name / "mbaquad_cosim.vvp").is_symlink() == (name == "column")
+
+
+@pytest.mark.parametrize("netlist, probe", [("xarray_t0 a b c\n", "xdut.xarray_t0"),
+                                            ("xarray a b qarray\n", "xdut.xarray.t0")])
+def test_array_probes_follow_the_core(tmp_path, netlist, probe):
+    # the extracted core is flat: its group tops are xarray_tN, not xarray.tN
+    deck = tmp_path / "probe.sp"
+    deck.write_text("probe\nsave v(xdut.xarray.t0)\n.end\n")
+    (tmp_path / "cells.spice").write_text(netlist)
+    model_bench.prepare("probe", deck, tmp_path / "run", "header.spice",
+                        str(tmp_path / "cells.spice"), None)
+    assert f"save v({probe})" in (tmp_path / "run" / "probe.sp").read_text()

@@ -15,8 +15,7 @@ model_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model_bench)
 
 KNOWN = ROOT / "tests" / "cases" / "model_parameters_known.txt"
-SOURCES = [ROOT / "rtl" / "mbaquad_sequencer.sv", ROOT / "model" / "mbaquad_column.sv",
-           ROOT / "model" / "mbaquad_model_run.sv"]
+SOURCES = model_bench.MODEL_SOURCES + [model_bench.MODEL_FOLDER / "mbaquad_model_run.sv"]
 PATTERN = {(0, 0): 0.02, (0, 1): 0.20, (0, 2): 0.28, (0, 3): 0.36,
            (1, 0): 0.08, (1, 1): 0.14, (1, 2): 0.22, (1, 3): 0.34}
 CODE = re.compile(r"^(quadrant|expected)_code strip=(\d+) side=(left|right) code=(\d+)")
@@ -27,7 +26,8 @@ STEP = 0.025
 def program(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     target = folder / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(target), "-s", "mbaquad_model_run"]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(model_bench.MODEL_FOLDER),
+                    "-o", str(target), "-s", "mbaquad_model_run"]
                    + [str(path) for path in SOURCES], check=True)
     return target
 

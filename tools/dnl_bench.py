@@ -18,8 +18,6 @@ figure ends the script with a non-zero status.
 
 import argparse
 import math
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -28,8 +26,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from column_report import RecordError, read_codes  # noqa: E402
-from model_bench import (ModelError, bit_weights, check_log, expand, parameter_text,  # noqa: E402
-                         required, threshold_path, top_curvature)
+from model_bench import (EXPECTED, ModelError, bit_weights, environment, required,  # noqa: E402
+                         run_model, simulate, threshold_path, top_curvature)
 from trim_search import parse_figures  # noqa: E402
 
 # ----------------------------------------------------------------------------- constants
@@ -38,9 +36,6 @@ DECKS = {
     "array": ROOT / "benches" / "dnl_array.sp",
     "ramp":  ROOT / "benches" / "dnl_ramp.sp",
 }
-MODEL_SOURCES = [ROOT / "rtl" / "mbaquad_sequencer.sv",
-                 ROOT / "model" / "mbaquad_column.sv",
-                 ROOT / "model" / "mbaquad_ramp_run.sv"]
 MODEL_TOP     = "mbaquad_ramp_run"
 MEASURE       = ROOT / "tools" / "dnl_measure.py"
 SPICE_TIMEOUT = 600
@@ -57,8 +52,6 @@ OVER_RANGE     = 8          # codes of ramp above full scale
 LAST_CODE      = 255
 SIDES          = ("left", "right")
 
-TIME     = re.compile(r"^\s*Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)
-EXPECTED = re.compile(r"^expected_code strip=(\d+) side=(left|right) code=(\d+)\s*$")
 FIGURES  = ("first_code", "last_code", "dnl_min_lsb", "dnl_min_code",
             "dnl_max_lsb", "dnl_max_code", "missing_codes")
 
@@ -196,68 +189,6 @@ def required_figure(figures, name):
         raise DnlError(str(error)) from None
 
 
-# ----------------------------------------------------------------------------- simulation
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DnlError(f"{name} is not set: run this through signoff")
-    return value
-
-
-def simulate(name, base, header, netlist):
-    folder = base / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = expand(DECKS[name].read_text())
-    deck = deck.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
-    (folder / f"{name}.sp").write_text(deck)
-    # own .spiceinit: the kit's models want HSPICE-compatible parsing
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=SPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise DnlError(f"{name}: ngspice ran past {SPICE_TIMEOUT} s") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise DnlError(f"{name}: ngspice exit {done.returncode}, see {log}")
-    try:
-        check_log(text, log)
-    except ModelError as error:
-        raise DnlError(str(error)) from None
-    seconds = [float(value) for value in TIME.findall(text)]
-    if not seconds:
-        raise DnlError(f"{name}: no analysis time in {log}")
-    return parse_figures(text), sum(seconds)
-
-
-def run_model(folder, parameters, plan, supply):
-    """Compile the model with the sequencer and convert the ramp."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "parameters.txt").write_text(parameter_text(parameters))
-    program = folder / "mbaquad_ramp.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), "-s", MODEL_TOP]
-                              + [str(path) for path in MODEL_SOURCES],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise DnlError(f"iverilog: {compiled.stdout}{compiled.stderr}".strip())
-    start, step, strips = plan
-    arguments = ["vvp", "-n", str(program), "+parameters=parameters.txt", f"+supply={supply:.6f}",
-                 f"+ramp_start={start:.9g}", f"+ramp_step={step:.9g}", f"+strips={strips}"]
-    try:
-        done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True,
-                              timeout=MODEL_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise DnlError(f"vvp ran past {MODEL_TIMEOUT} s") from None
-    text = done.stdout + done.stderr
-    (folder / "model.log").write_text(text)
-    if done.returncode != 0 or "FATAL" in text.upper() or "ERROR" in text.upper():
-        raise DnlError(f"model run failed (exit {done.returncode}), see {folder / 'model.log'}")
-    return text
-
-
 # ----------------------------------------------------------------------------- main
 
 def main(argv=None):
@@ -269,24 +200,28 @@ def main(argv=None):
         base = Path(environment("SIGNOFF_DIR"))
         supply = float(environment("SIGNOFF_VDD"))
 
-        array, array_seconds = simulate("array", base, header, netlist)
-        ramp, ramp_seconds = simulate("ramp", base, header, netlist)
-        parameters = fit_parameters(array, ramp, supply)
+        logs, seconds = {}, {}
+        for name in ("array", "ramp"):
+            logs[name], seconds[name] = simulate(name, DECKS[name], base, header, netlist,
+                                                 timeout=SPICE_TIMEOUT)
+        parameters = fit_parameters(parse_figures(logs["array"]), parse_figures(logs["ramp"]), supply)
 
         plan = ramp_plan(parameters)
-        text = run_model(base / "model", parameters, plan, supply)
+        start, step, strips = plan
+        text = run_model(base / "model", parameters, supply,
+                         [f"+ramp_start={start:.9g}", f"+ramp_step={step:.9g}", f"+strips={strips}"],
+                         top=MODEL_TOP, timeout=MODEL_TIMEOUT)
         record_text, differing = ramp_record(text, *plan)
         record = base / "model" / "ramp.txt"
         record.write_text(record_text)
         figures = measure(record)
-    except (DnlError, RecordError, OSError, ValueError) as failure:
+    except (DnlError, ModelError, RecordError, OSError, ValueError) as failure:
         print(f"dnl_bench: {failure}", file=sys.stderr)
         return 1
 
-    start, step, strips = plan
     weight = parameters["bit_weight_0"]
-    print(f"Total analysis time (seconds) = {array_seconds:.3f}")
-    print(f"Total analysis time (seconds) = {ramp_seconds:.3f}")
+    for value in seconds.values():
+        print(f"Total analysis time (seconds) = {value:.3f}")
     print(f"sar_step_mv = {1e3 * weight:.4f}")
     print(f"top_curvature = {parameters['top_curvature']:.5f}")
     for k in range(1, SLOPE_STROBES + 1):

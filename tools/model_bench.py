@@ -39,13 +39,13 @@ DECKS = {
     "threshold":  ROOT / "benches" / "model_threshold.sp",
     "column":     ROOT / "benches" / "model_column.sp",
 }
-MODEL_SOURCES = [ROOT / "rtl" / "mbaquad_sequencer.sv",
-                 ROOT / "model" / "mbaquad_column.sv",
-                 ROOT / "model" / "mbaquad_model_run.sv"]
-MODEL_TOP     = "mbaquad_model_run"
-COSIM         = ROOT / "build" / "rtl" / "mbaquad_cosim.vvp"
-COSIM_LINK    = "mbaquad_cosim.vvp"
-TIMEOUT_S     = 1800
+MODEL_FOLDER    = ROOT / "model"
+MODEL_SOURCES   = [ROOT / "rtl" / "mbaquad_sequencer.sv", MODEL_FOLDER / "mbaquad_column.sv"]
+MODEL_TOP       = "mbaquad_model_run"
+COSIM           = ROOT / "build" / "rtl" / "mbaquad_cosim.vvp"
+COSIM_LINK      = "mbaquad_cosim.vvp"
+TIMEOUT_S       = 1800
+MODEL_TIMEOUT_S = 600
 
 CLOCK_NS        = 100.0
 REFERENCE_HIGH  = 1.2
@@ -366,16 +366,16 @@ def extracted(netlist_text):
     return re.search(r"\bxarray_t0\b", netlist_text) is not None
 
 
-def prepare(name, folder, header, netlist, cosim):
-    deck = expand(DECKS[name].read_text())
+def prepare(name, deck_path, folder, header, netlist, cosim):
+    deck = expand(deck_path.read_text())
     deck = deck.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
-    if extracted(Path(netlist).read_text()):
+    if "xdut.xarray." in deck and extracted(Path(netlist).read_text()):
         deck = re.sub(r"xdut\.xarray\.t(\d)", r"xdut.xarray_t\1", deck)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     # own .spiceinit: the kit's models want HSPICE-compatible parsing
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    if name == "column":
+    if cosim is not None:
         if not cosim.is_file():
             raise ModelError(f"{cosim} is missing: run make rtl first")
         link = folder / COSIM_LINK
@@ -392,15 +392,17 @@ def check_log(text, log):
             raise ModelError(f"ngspice: {line.strip()} (see {log})")
 
 
-def simulate(name, base, header, netlist, cosim=COSIM):
+def simulate(name, deck, base, header, netlist, cosim=None, timeout=TIMEOUT_S):
+    """Run one deck in its own folder base/name; the log's text and the
+    summed analysis time. cosim, when given, is linked beside the deck."""
     folder = base / name
-    prepare(name, folder, header, netlist, cosim)
+    prepare(name, deck, folder, header, netlist, cosim)
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
+                              text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
-        raise ModelError(f"{name}: ngspice ran past {TIMEOUT_S} s") from error
+        raise ModelError(f"{name}: ngspice ran past {timeout} s") from error
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0:
@@ -412,28 +414,36 @@ def simulate(name, base, header, netlist, cosim=COSIM):
     return text, sum(seconds)
 
 
-def run_model(folder, parameters, differences, supply):
-    """Compile the model with the sequencer and convert one strip."""
+def run_model(folder, parameters, supply, plusargs, top=MODEL_TOP, timeout=MODEL_TIMEOUT_S):
+    """Compile the model with the sequencer under one run top and run it
+    with the given plusargs; the run's text."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "parameters.txt").write_text(parameter_text(parameters))
-    program = folder / "mbaquad_model.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), "-s", MODEL_TOP]
-                              + [str(path) for path in MODEL_SOURCES],
+    program = folder / f"{top}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(MODEL_FOLDER),
+                               "-o", str(program), "-s", top]
+                              + [str(path) for path in MODEL_SOURCES]
+                              + [str(MODEL_FOLDER / f"{top}.sv")],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog: {compiled.stdout}{compiled.stderr}".strip())
     arguments = ["vvp", "-n", str(program), "+parameters=parameters.txt", f"+supply={supply:.6f}"]
-    arguments += [f"+signal_{row}{column}={differences[(row, column)]:.9g}"
-                  for row in range(2) for column in range(4)]
     try:
-        done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(arguments + list(plusargs), cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
-        raise ModelError("vvp ran past 600 s") from error
+        raise ModelError(f"vvp ran past {timeout} s") from error
     text = done.stdout + done.stderr
     (folder / "model.log").write_text(text)
     if done.returncode != 0 or "FATAL" in text.upper() or "ERROR" in text.upper():
         raise ModelError(f"model run failed (exit {done.returncode}), see {folder / 'model.log'}")
     return text
+
+
+def signal_plusargs(differences):
+    """The strip's eight column differences as the model run's plusargs."""
+    return [f"+signal_{row}{column}={differences[(row, column)]:.9g}"
+            for row in range(2) for column in range(4)]
 
 
 def column_differences(figures):
@@ -457,16 +467,18 @@ def main(argv=None):
         seconds = {}
         logs = {}
         for name in ("cta", "conversion", "threshold"):
-            logs[name], seconds[name] = simulate(name, base, header, netlist)
+            logs[name], seconds[name] = simulate(name, DECKS[name], base, header, netlist)
         figures = {name: parse_figures(text) for name, text in logs.items()}
         parameters, residual, drifts = fit_parameters(figures["cta"], figures["conversion"],
                                                       figures["threshold"], supply)
 
-        column_log, seconds["column"] = simulate("column", base, header, netlist, arguments.cosim)
+        column_log, seconds["column"] = simulate("column", DECKS["column"], base, header, netlist,
+                                                 arguments.cosim)
         transistors = transistor_codes(column_log)
         differences = column_differences(parse_figures(column_log))
 
-        model = model_codes(run_model(base / "model", parameters, differences, supply))
+        model = model_codes(run_model(base / "model", parameters, supply,
+                                      signal_plusargs(differences)))
         error = code_error(model, transistors)
     except (ModelError, RecordError, OSError, ValueError) as failure:
         print(f"model_bench: {failure}", file=sys.stderr)
