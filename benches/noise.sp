@@ -16,7 +16,7 @@ mbaquad noise bench: temporal noise of the CTA transfer at the array top
 * Sampled terms, added in quadrature as estimates from the unit capacitor
 * at the corner: the top reset (kT over the 32 units of the joined top),
 * the VTH precharge (kT over its 32 units), and the auto-zero (kT over the
-* 36-unit gate hold, times the gain of 2, averaged over four transfers).
+* 30-unit gate hold, times the gain of 2, averaged over four transfers).
 * The comparator's input noise comes from .noise in its integration phase,
 * integrated to 1 GHz, about the inverse of twice its integration time.
 * None of these is a periodic noise analysis.
@@ -117,7 +117,7 @@ let comparator_lsb_rms = inoise_total/ac1.lsb_top
 * ---------------------------------------------------------- sampled terms
 let top_reset_lsb_rms  = sqrt(ac1.kt/(32*ac1.unit_farads))/ac1.lsb_top
 let precharge_lsb_rms  = sqrt(ac1.kt/(32*ac1.unit_farads))/ac1.lsb_top
-let auto_zero_lsb_rms  = sqrt(ac1.kt/(36*ac1.unit_farads))/ac1.lsb_top
+let auto_zero_lsb_rms  = sqrt(ac1.kt/(30*ac1.unit_farads))/ac1.lsb_top
 let transfer_lsb_rms   = noise2.transfer_lsb_rms
 let input_lsb_rms      = sqrt(transfer_lsb_rms^2 + top_reset_lsb_rms^2 + precharge_lsb_rms^2
 +                        + auto_zero_lsb_rms^2 + comparator_lsb_rms^2)

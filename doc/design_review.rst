@@ -47,7 +47,7 @@ pending list of the sign-off configuration.
        by 30 mV in a transfer.
      - high
      - MIM hold capacitor from the gate to VSS and a long-channel diode
-       switch. The hold is 36 units, not 2: the gate-to-well capacitance
+       switch. The hold is 30 units, not 2: the gate-to-well capacitance
        (well on the source) cost 0.1 of gain with 2 units, and with 20 units
        the drain's swing through the gate-drain capacitance moved the gate
        1.06 mV over a transfer at ss_cold on the extracted core (design
