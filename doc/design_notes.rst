@@ -125,7 +125,10 @@ another run is named.
    pulled to -0.16 to -0.18 V through the drain-to-well junction; the off
    selects then see about 0.18 V of gate drive through the conversion.
    On the extracted core the dip is -81 to -133 mV (sign-off run).
-   Fix: a drain reset after the transfer (note 1.21).
+   Open: the fix needs the kick to fall while the select is still closed,
+   or a drain reset after the transfer, both a change of the drawn core;
+   the drain reset of note 1.21 moved the ripple code. The quadrant
+   errors include the effect.
 
 1.19 Gate hold and kick sizes
    Cause: a gate hold of 2 units lost 0.1 of gain, because the gate
@@ -133,9 +136,8 @@ another run is named.
    2 units (0.12 V on the source) left 0.1 SAR step of bend at the 0.02 V
    strip.
    Fix: C_H of 20 units in one MIM and a kick of 4 units (about 0.2 V).
-   C_H is 30 units since note 1.20.
 
-1.20 Gate drift of 1.06 mV at ss_cold on the extracted core
+1.20 Gate drift of 1.06 mV at ss_cold on the extracted core, open
    Cause: the drain's swing reaches the held gate through its gate-drain
    capacitance. The bench reads the gate from 2 ns before the select
    closes, when the current left after the release has carried the drain
@@ -146,22 +148,20 @@ another run is named.
    gate to drain moved the drift from 1.05 to 1.36 mV (0.35 mV a fF,
    about 2.5 fF in all, 0.74 fF of it wiring), and 5 fF more from gate
    to source moved it by 0.06 mV. The diode switch's leakage is
-   negligible at -20 C.
-   Fix: C_H of 30 units and C_AZ of 24 units, one MIM each (18.53 x
-   27.47 um and 16.56 x 24.55 um, as wide as before). C_AZ has to grow
-   with C_H: a smaller share steps the gate less at its reset, so the
+   negligible at -20 C. A larger C_H is the remedy, but C_AZ has to grow
+   with it: a smaller share steps the gate less at its reset, so the
    release current falls and depends on the state the previous transfer
-   left, and both the drift and the quadrant error grew. With C_AZ at
-   0.8 C_H the release current grows with C_H + C_AZ, 1.5 times here,
-   which lifts the pedestal by about two SAR steps and turns the drift
-   negative at the hot corners; 30 and 24 units centre it.
+   left. With C_AZ at 0.8 C_H the release current grows with
+   C_H + C_AZ, which lifts the pedestal and turns the drift negative at
+   the hot corners.
 
    The table below gives the attempts, with both capacitors resized in
    copies of the extracted netlist: the cta bench at each corner, the
    worst drift over tt, ss_cold, ff_hot and the two crossings of note 5.1
    (ff cold stands for ff, 1.98 V, -20 C), or over the first three where
    marked, and the column bench at ss_cold. The latch is the drain reset
-   of note 1.21; C_H of 36 and C_AZ of 16 were also drawn.
+   of note 1.21. C_H of 36 with C_AZ of 16, and C_H of 30 with C_AZ of 24
+   and the latch, were also drawn.
 
    ====== ====== ===== ======= ===================== ======== ==============
    C_H    C_AZ   Latch Drift   Worst drift           Pedestal Quadrant error
@@ -180,42 +180,64 @@ another run is named.
    30     24     yes   0.48 mV -0.75 mV, ff_hot      0.46     0.80 LSB
    ====== ====== ===== ======= ===================== ======== ==============
 
-   On the redrawn core (`signoff sim signoff/mbaquad.toml cta --corner
-   tt,ss_cold,ff_hot --samples 0`) the drift reads -0.42, 0.48 and
-   -0.77 mV, the pedestal 0.73, 0.47 and 0.83 SAR steps, and the lowest
-   gain 1.749 at ff_hot (1.752 before). The column bench reads a quadrant
-   error of 0.43, 0.76 and 0.84 LSB and a fitted dark code of 25.6, 25.1
-   and 23.9. The crossings are in note 5.1.
+   The drawn C_H of 30, C_AZ of 24 and latch (commit 7455b35) met every
+   row of the cta bench: drift -0.42, 0.48 and -0.77 mV at tt, ss_cold
+   and ff_hot and -0.89 to 0.60 mV at the six crossings, lowest gain
+   1.749 at ff_hot, quadrant error 0.43, 0.76 and 0.84 LSB, energy
+   23.0 pJ at tt (19.1 pJ for the old core in the same bench), idle
+   current 288 nA at ff_hot. It was held back because the ripple bench's
+   code move read 2, 1 and 1 LSB at tt, ss_cold and ff_hot (`signoff sim
+   signoff/mbaquad.toml ripple --corner tt,ss_cold,ff_hot --samples 0`),
+   in the case with the ripple's edges a quarter clock off the clock
+   edges; in copies of the ripple deck at tt, C_H of 30 and C_AZ of 24
+   alone gave 3 LSB and the latch alone 2 LSB. The unchanged circuit also
+   reads 2 LSB at tt and ff_hot once its netlist order changes (note
+   1.22), so the ripple row has no margin of its own, and these moves
+   cannot yet be told from the simulator's ordering: with the core's
+   netlist lines in two other orders, the old circuit read 1 and 1 LSB at
+   tt and this one 2 LSB. The row stays on the pending list until the
+   ripple move has margin.
 
-1.21 Drain reset after the transfer
+1.21 Drain reset after the transfer, open
    Cause: note 1.18. A reset whenever both AZ and the kick are low would
    also hold the drain at VSS between the release and the select closing,
-   where it now rises to 0.46 V at ss_cold; by note 1.20 that adds about
+   where it rises to 0.46 V at ss_cold; by note 1.20 that adds about
    1.5 mV to the gate's change as the bench reads it (0.46 V through
-   2.5 fF onto 0.76 pF with C_H of 20 units), so it was not tried.
-   Fix: a set-reset latch in each CTA, set by the kick and cleared by the
-   auto-zero, and a drain reset while neither AZ nor the kick is on and
-   either CLAMP is high or the latch is set; the drain then stays at VSS
-   from the select's opening to the next auto-zero. 24 transistors more
-   in the core, in a fifth pair row (28,002 um2, from 24,378).
-   Attempt 1: at ss_cold the drain still fell to -72 mV at the select's
-   opening (extracted netlist with the latch added), because the kick fell
-   before the reset, which rises through three PMOS in series, was on.
-   Attempt 2: the kick's pull-down 0.5 um long, then 1 um long, so the
-   kick falls after the reset holds the drain: -46 mV and -36 mV at
-   ss_cold. The 1 um pull-down is drawn. On the redrawn core the lowest
-   drain over the whole run reads -42, -42 and -39 mV at tt, ss_cold and
-   ff_hot (dip_floating_mv), and -37 to -45 mV at the six crossings of
-   note 5.1.
-   Cost: with notes 1.20 and 1.21 together the column bench at tt reads
-   23.0 pJ a quadrant against 19.1 pJ for the old core in the same
-   bench (limit 24 pJ); the latch alone added 1.5 pJ at ss_cold (17.8 to
-   19.3 pJ), the larger C_H and C_AZ the rest. The idle current at ff_hot
-   rose from 262 to 288 nA, and a column run at tt took 8% more analysis
-   time (223 s against 206 s, run side by side on a shared machine).
-   Without the latch, C_H of 30 and C_AZ of 24 alone leave the floating
-   drain at -93 mV at ss_cold and -54 to -87 mV at the other corners and
-   crossings (cta bench, netlist edit), 7% inside the bound of C-5.
+   2.5 fF onto 0.76 pF), so it was not tried.
+   Attempt 1: a set-reset latch in each CTA, set by the kick and cleared
+   by the auto-zero, and a drain reset while neither AZ nor the kick is
+   on and either CLAMP is high or the latch is set, so the drain stays at
+   VSS from the select's opening to the next auto-zero (24 transistors
+   more in a fifth pair row, 28,002 um2 against 24,378). At ss_cold the
+   drain still fell to -72 mV at the select's opening (extracted netlist
+   with the latch added): the kick fell before the reset, which rises
+   through three PMOS in series, was on.
+   Attempt 2: the kick's pull-down 0.5 um long, then 1 um long, so that
+   the kick falls after the reset holds the drain: -46 and -36 mV at
+   ss_cold. Drawn with the gate hold of note 1.20, the lowest drain over
+   the whole run read -42, -42 and -39 mV at tt, ss_cold and ff_hot and
+   -37 to -45 mV at the six crossings. The latch alone added 1.5 pJ a
+   quadrant at ss_cold (17.8 to 19.3 pJ) and read a ripple move of 2 LSB
+   at tt (note 1.20); it was held back with the gate hold.
+   Attempt 3: C_H of 30 and C_AZ of 24 without the latch leave the
+   floating drain at -93 mV at ss_cold and -54 to -87 mV at the other
+   corners and crossings (cta bench, netlist edit), but move the ripple
+   code by 3 LSB (note 1.20).
+
+1.22 Node names of the CTA, unchanged
+   Cause: renaming the CTA's internal nodes to whole words changes the
+   order of the nodes in the netlists, and the column and ripple benches
+   are sensitive to that order at the level of one code. With the
+   schematic renamed and the layout unchanged (the same drawn core, LVS
+   by topology), the cta bench gave the same figures to the last digit,
+   but the ripple bench's code move read 2, 1 and 2 LSB at tt, ss_cold
+   and ff_hot against the row's 1 LSB, and the column's quadrant error
+   0.51, 1.31 and 0.38 LSB. Renaming the layout script's net keys too
+   reordered its risers, which are placed by sorted key: on the same
+   circuit the pedestal moved from -1.25 to -0.73 SAR steps and the drift
+   from 1.06 to 1.24 mV at ss_cold (cta bench).
+   Open: the names stay as they are until the ripple row has margin; the
+   layout script's riser order should not follow its net keys.
 
 2. Conversion path
 ==================
@@ -668,30 +690,33 @@ passives of ss_cold and ff_hot. The photodiode's light follows the process
 
 5.1 Charge-transfer amplifier on the extracted core
    The table below gives the cta bench on the extracted core (command
-   `signoff sim crossings/corners.toml cta --corner CORNERS --samples 0`)
-   with C_H of 30 units, C_AZ of 24 and the drain reset of notes 1.20 and
-   1.21. The gain is the lowest and highest of the four group tops; the
-   drain dip is the lowest drain over the whole run.
+   `signoff sim crossings/corners.toml cta --corner CORNERS --samples 0`).
+   The gain is the lowest and highest of the four group tops; the dips
+   are the lowest group top and drain over a transfer.
 
    ==================== ============= ======== ======== ========= =========
    Corner               Gain          Pedestal Drift    Top dip   Drain dip
    ==================== ============= ======== ======== ========= =========
-   ss, 1.98 V, -20 C    1.808 - 1.817 0.42     0.20 mV  -41 mV    -42 mV
-   ff, 1.62 V, 85 C     1.746 - 1.755 0.83     -0.89 mV -30 mV    -43 mV
-   ss, 1.62 V, 85 C     1.774 - 1.780 0.75     -0.83 mV -26 mV    -37 mV
-   ff, 1.98 V, -20 C    1.769 - 1.776 0.59     0.36 mV  -38 mV    -45 mV
-   ss_cold, RC low      1.752 - 1.764 0.81     0.60 mV  -25 mV    -40 mV
-   ff_hot, RC high      1.787 - 1.795 0.63     -0.75 mV -40 mV    -40 mV
+   ss, 1.98 V, -20 C    1.812 - 1.816 -1.27    1.03 mV  -45 mV    -45 mV
+   ff, 1.62 V, 85 C     1.747 - 1.756 -1.14    -0.24 mV -44 mV    -44 mV
+   ss, 1.62 V, 85 C     1.775 - 1.781 -1.15    -0.24 mV -41 mV    -38 mV
+   ff, 1.98 V, -20 C    1.774 - 1.779 -1.11    1.39 mV  -38 mV    -38 mV
+   ss_cold, RC low      1.754 - 1.762 -0.95    1.31 mV  -32 mV    -32 mV
+   ff_hot, RC high      1.790 - 1.799 -1.28    -0.20 mV -53 mV    -48 mV
    ==================== ============= ======== ======== ========= =========
 
    Pedestals are in SAR steps. Every gain holds the specification's 1.7 to
-   2.05, the advanced select moves the gain by at most 0.24%, and the
-   gate drift over a transfer holds the project's 1 mV bound at every
-   crossing. With C_H of 20 units it read 1.39 mV at ff, 1.98 V, -20 C
-   and 1.31 mV at ss_cold with low passives, and the floating drain fell
-   to -95 and -108 mV there. crossings/corners.toml gives core its layout
-   key, which a revert of the ripple bench had dropped; without it these
-   runs simulate the schematic core (0.61 and 0.59 mV of drift).
+   2.05, the advanced select moves the gain by at most 0.17%, and the row
+   offset steps timed by the sequencer hold the dips within -53 mV at
+   every crossing (design review C-6). The gate drift over a transfer
+   exceeds the project's 1 mV bound at ss, 1.98 V, -20 C (1.03 mV), at
+   ff, 1.98 V, -20 C (1.39 mV) and at ss_cold with low passives
+   (1.31 mV); it is listed on the pending list. After the transfer the
+   floating drain falls to -95 to -121 mV (note 1.18). An earlier run of
+   this table read 0.56, 1.23 and 1.29 mV at those crossings; a later
+   revert of the ripple bench had dropped core's layout key from
+   crossings/corners.toml, so that these runs simulated the schematic
+   core (0.61 and 0.59 mV at the last two). The key is back.
 
 5.2 Comparator threshold
    The table below gives the threshold bench (core extracted, selector,
@@ -729,6 +754,7 @@ passives of ss_cold and ff_hot. The photodiode's light follows the process
    ff_hot, RC high      0      1.022
    ==================== ====== ===============
 
-   Nothing stopped working at a crossing. The trim range is listed on the
-   pending list; it also ends at ff_hot itself (code 7, span 1.046 on the
-   extracted core).
+   Nothing stopped working at a crossing. Two findings are listed on the
+   pending list: the gate drift above 1 mV of note 5.1, and the trim range,
+   which also ends at ff_hot itself (code 7, span 1.046 on the extracted
+   core).
