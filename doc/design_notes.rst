@@ -127,8 +127,8 @@ another run is named.
    On the extracted core the dip is -81 to -133 mV (sign-off run).
    Open: the fix needs the kick to fall while the select is still closed,
    or a drain reset after the transfer, both a change of the drawn core;
-   the drain reset of note 1.21 moved the ripple code. The quadrant
-   errors include the effect.
+   the drain reset of note 1.21 read a ripple move of 2 LSB at tt. The
+   quadrant errors include the effect.
 
 1.19 Gate hold and kick sizes
    Cause: a gate hold of 2 units lost 0.1 of gain, because the gate
