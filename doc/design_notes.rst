@@ -126,8 +126,9 @@ another run is named.
    selects then see about 0.18 V of gate drive through the conversion.
    On the extracted core the dip is -81 to -133 mV (sign-off run).
    Open: the fix needs the kick to fall while the select is still closed,
-   or a drain reset after the transfer, both a change of the drawn core.
-   The quadrant errors include the effect.
+   or a drain reset after the transfer, both a change of the drawn core;
+   the drain reset of note 1.21 read a ripple move of 2 LSB at tt. The
+   quadrant errors include the effect.
 
 1.19 Gate hold and kick sizes
    Cause: a gate hold of 2 units lost 0.1 of gain, because the gate
@@ -135,6 +136,108 @@ another run is named.
    2 units (0.12 V on the source) left 0.1 SAR step of bend at the 0.02 V
    strip.
    Fix: C_H of 20 units in one MIM and a kick of 4 units (about 0.2 V).
+
+1.20 Gate drift of 1.06 mV at ss_cold on the extracted core, open
+   Cause: the drain's swing reaches the held gate through its gate-drain
+   capacitance. The bench reads the gate from 2 ns before the select
+   closes, when the current left after the release has carried the drain
+   to 0.46 V (ss_cold), to just before the select opens, when the drain
+   sits at 0.72 V for the 0.40 V strip; the gate node holds about 0.8 pF.
+   It was traced in copies of the bench's ss_cold deck on the extracted
+   core, with one element added at a time to both CTAs: 1 fF more from
+   gate to drain moved the drift from 1.05 to 1.36 mV (0.35 mV a fF,
+   about 2.5 fF in all, 0.74 fF of it wiring), and 5 fF more from gate
+   to source moved it by 0.06 mV. The diode switch's leakage is
+   negligible at -20 C. A larger C_H is the remedy, but C_AZ has to grow
+   with it: a smaller share steps the gate less at its reset, so the
+   release current falls and depends on the state the previous transfer
+   left. With C_AZ at 0.8 C_H the release current grows with
+   C_H + C_AZ, which lifts the pedestal and turns the drift negative at
+   the hot corners.
+
+   The table below gives the attempts, with both capacitors resized in
+   copies of the extracted netlist: the cta bench at each corner, the
+   worst drift over tt, ss_cold, ff_hot and the two crossings of note 5.1
+   (ff cold stands for ff, 1.98 V, -20 C), or over the first three where
+   marked, and the column bench at ss_cold. The latch is the drain reset
+   of note 1.21. C_H of 36 with C_AZ of 16, and C_H of 30 with C_AZ of 24
+   and the latch, were also drawn.
+
+   ====== ====== ===== ======= ===================== ======== ==============
+   C_H    C_AZ   Latch Drift   Worst drift           Pedestal Quadrant error
+                       ss_cold                       ss_cold  ss_cold
+   ====== ====== ===== ======= ===================== ======== ==============
+   20     16     no    1.05 mV 1.39 mV, ff cold      -1.25    0.97 LSB
+   20     16     yes   not run not run               not run  1.58 LSB
+   30     16     no    0.62 mV 0.82 mV, ff cold      -0.60    not run
+   30     6      no    1.25 mV not run               -2.27    not run
+   28     8      no    1.16 mV not run               -2.06    not run
+   36     16     no    0.49 mV 0.63 mV, ff cold      -0.27    3.49 LSB
+   36     16     yes   0.55 mV 0.55 mV, three        -0.04    2.46 LSB
+   36     8      yes   0.78 mV 0.78 mV, three        -1.06    6.70 LSB
+   36     29     yes   0.23 mV -0.92 mV, ff_hot      1.13     0.07 LSB
+   32     26     yes   0.38 mV -0.83 mV, ff_hot      0.73     not run
+   30     24     yes   0.48 mV -0.75 mV, ff_hot      0.46     0.80 LSB
+   ====== ====== ===== ======= ===================== ======== ==============
+
+   The drawn C_H of 30, C_AZ of 24 and latch (commit 7455b35) met every
+   row of the cta bench: drift -0.42, 0.48 and -0.77 mV at tt, ss_cold
+   and ff_hot and -0.89 to 0.60 mV at the six crossings, lowest gain
+   1.749 at ff_hot, quadrant error 0.43, 0.76 and 0.84 LSB, energy
+   23.0 pJ at tt (19.1 pJ for the old core in the same bench), idle
+   current 288 nA at ff_hot. It was held back because the ripple bench's
+   code move read 2, 1 and 1 LSB at tt, ss_cold and ff_hot (`signoff sim
+   signoff/mbaquad.toml ripple --corner tt,ss_cold,ff_hot --samples 0`),
+   in the case with the ripple's edges a quarter clock off the clock
+   edges; in copies of the ripple deck at tt, C_H of 30 and C_AZ of 24
+   alone gave 3 LSB and the latch alone 2 LSB. The unchanged circuit also
+   reads 2 LSB at tt and ff_hot once its netlist order changes (note
+   1.22), so the ripple row has no margin of its own, and these moves
+   cannot yet be told from the simulator's ordering: with the core's
+   netlist lines in two other orders, the old circuit read 1 and 1 LSB at
+   tt and this one 2 LSB. The row stays on the pending list until the
+   ripple move has margin.
+
+1.21 Drain reset after the transfer, open
+   Cause: note 1.18. A reset whenever both AZ and the kick are low would
+   also hold the drain at VSS between the release and the select closing,
+   where it rises to 0.46 V at ss_cold; by note 1.20 that adds about
+   1.5 mV to the gate's change as the bench reads it (0.46 V through
+   2.5 fF onto 0.76 pF), so it was not tried.
+   Attempt 1: a set-reset latch in each CTA, set by the kick and cleared
+   by the auto-zero, and a drain reset while neither AZ nor the kick is
+   on and either CLAMP is high or the latch is set, so the drain stays at
+   VSS from the select's opening to the next auto-zero (24 transistors
+   more in a fifth pair row, 28,002 um2 against 24,378). At ss_cold the
+   drain still fell to -72 mV at the select's opening (extracted netlist
+   with the latch added): the kick fell before the reset, which rises
+   through three PMOS in series, was on.
+   Attempt 2: the kick's pull-down 0.5 um long, then 1 um long, so that
+   the kick falls after the reset holds the drain: -46 and -36 mV at
+   ss_cold. Drawn with the gate hold of note 1.20, the lowest drain over
+   the whole run read -42, -42 and -39 mV at tt, ss_cold and ff_hot and
+   -37 to -45 mV at the six crossings. The latch alone added 1.5 pJ a
+   quadrant at ss_cold (17.8 to 19.3 pJ) and read a ripple move of 2 LSB
+   at tt (note 1.20); it was held back with the gate hold.
+   Attempt 3: C_H of 30 and C_AZ of 24 without the latch leave the
+   floating drain at -93 mV at ss_cold and -54 to -87 mV at the other
+   corners and crossings (cta bench, netlist edit), but move the ripple
+   code by 3 LSB (note 1.20).
+
+1.22 Node names of the CTA, unchanged
+   Cause: renaming the CTA's internal nodes to whole words changes the
+   order of the nodes in the netlists, and the column and ripple benches
+   are sensitive to that order at the level of one code. With the
+   schematic renamed and the layout unchanged (the same drawn core, LVS
+   by topology), the cta bench gave the same figures to the last digit,
+   but the ripple bench's code move read 2, 1 and 2 LSB at tt, ss_cold
+   and ff_hot against the row's 1 LSB, and the column's quadrant error
+   0.51, 1.31 and 0.38 LSB. Renaming the layout script's net keys too
+   reordered its risers, which are placed by sorted key: on the same
+   circuit the pedestal moved from -1.25 to -0.73 SAR steps and the drift
+   from 1.06 to 1.24 mV at ss_cold (cta bench).
+   Open: the names stay as they are until the ripple row has margin; the
+   layout script's riser order should not follow its net keys.
 
 2. Conversion path
 ==================
@@ -678,27 +781,32 @@ passives of ss_cold and ff_hot. The photodiode's light follows the process
 5.1 Charge-transfer amplifier on the extracted core
    The table below gives the cta bench on the extracted core (command
    `signoff sim crossings/corners.toml cta --corner CORNERS --samples 0`).
-   The gain is the lowest and highest of the four group tops.
+   The gain is the lowest and highest of the four group tops; the dips
+   are the lowest group top and drain over a transfer.
 
    ==================== ============= ======== ======== ========= =========
    Corner               Gain          Pedestal Drift    Top dip   Drain dip
    ==================== ============= ======== ======== ========= =========
-   ss, 1.98 V, -20 C    1.804 - 1.812 -1.27    0.56 mV  -44 mV    -44 mV
-   ff, 1.62 V, 85 C     1.750 - 1.759 -1.09    0.92 mV  -43 mV    -43 mV
-   ss, 1.62 V, 85 C     1.775 - 1.783 -1.13    -0.24 mV -40 mV    -38 mV
-   ff, 1.98 V, -20 C    1.774 - 1.780 -0.96    1.23 mV  -40 mV    -35 mV
-   ss_cold, RC low      1.755 - 1.764 -0.93    1.29 mV  -32 mV    -31 mV
-   ff_hot, RC high      1.790 - 1.796 -1.14    -0.13 mV -49 mV    -44 mV
+   ss, 1.98 V, -20 C    1.812 - 1.816 -1.27    1.03 mV  -45 mV    -45 mV
+   ff, 1.62 V, 85 C     1.747 - 1.756 -1.14    -0.24 mV -44 mV    -44 mV
+   ss, 1.62 V, 85 C     1.775 - 1.781 -1.15    -0.24 mV -41 mV    -38 mV
+   ff, 1.98 V, -20 C    1.774 - 1.779 -1.11    1.39 mV  -38 mV    -38 mV
+   ss_cold, RC low      1.754 - 1.762 -0.95    1.31 mV  -32 mV    -32 mV
+   ff_hot, RC high      1.790 - 1.799 -1.28    -0.20 mV -53 mV    -48 mV
    ==================== ============= ======== ======== ========= =========
 
    Pedestals are in SAR steps. Every gain holds the specification's 1.7 to
-   2.05, the advanced select moves the gain by at most 0.25%, and the row
-   offset steps timed by the sequencer hold the dips near -45 mV at every
-   crossing (design review C-6). The gate drift over a transfer exceeds the
-   project's 1 mV bound at ff, 1.98 V, -20 C (1.23 mV) and at ss_cold with
-   low passives (1.29 mV); it is listed on the pending list. At ff,
-   1.62 V, 85 C the 0.40 V strip reads 0.51 V on the column (the ff light
-   at low supply) and bends by 0.84 SAR step above full scale.
+   2.05, the advanced select moves the gain by at most 0.17%, and the row
+   offset steps timed by the sequencer hold the dips within -53 mV at
+   every crossing (design review C-6). The gate drift over a transfer
+   exceeds the project's 1 mV bound at ss, 1.98 V, -20 C (1.03 mV), at
+   ff, 1.98 V, -20 C (1.39 mV) and at ss_cold with low passives
+   (1.31 mV); it is listed on the pending list. After the transfer the
+   floating drain falls to -95 to -121 mV (note 1.18). An earlier run of
+   this table read 0.56, 1.23 and 1.29 mV at those crossings; a later
+   revert of the ripple bench had dropped core's layout key from
+   crossings/corners.toml, so that these runs simulated the schematic
+   core (0.61 and 0.59 mV at the last two). The key is back.
 
 5.2 Comparator threshold
    The table below gives the threshold bench (core extracted, selector,
