@@ -357,6 +357,140 @@ another run is named.
    signoff/mbaquad.toml model --corner tt,ss_cold,ff_hot --samples 0`). A
    mirror that matches without a slow held bias is the next attempt.
 
+2.18 Ripple code move of note 2.17 traced outside the sink
+   Cause: two exploration copies of the ripple bench at ff_hot saved the
+   sink's held bias, RAMP, VTH, the comparator's input, clock and output,
+   one with the mirror of note 2.15 and one with the 0.5/4 um mirror. They
+   read the sign-off codes again: 2 LSB with the mirror of note 2.15
+   (quarter case, left 82 against 80) and 1 LSB with the old one. In
+   strips 1 to 5 of both runs the ramp's drop 800 ns after its start
+   agrees with the clean strip's within 0.4 mV of 763 and 776 mV (0.005 of
+   a single-slope step), and the held bias before each ramp within 0.8 mV,
+   so the ripple does not move the sink. In the quarter case the left
+   conversion's comparator input stands 2.4 mV (0.77 LSB) above the clean
+   strip's from the first SAR comparison on, while RAMP is still held at
+   VREFH, with either mirror: the shift comes from the front end. The
+   second code came from the comparator, which flipped at a slope strobe
+   with -1.84 mV on its input (1 ns before the strobe) where the clean
+   strip had stayed low at -1.34 mV. Over the slope strobes of strips 1 to
+   5 in both runs the comparator flipped with inputs from -2.37 mV up and
+   stayed low with inputs up to -1.00 mV, so at the bench's default reltol
+   its decision wanders over about 1.4 mV (0.45 LSB) near the threshold
+   (note 2.11). Where a mirror puts a residue inside that band, the 0.77
+   LSB shift can read as two codes.
+   Fix: none in the sink. The held bias of note 2.15 did recover slowly
+   (12 mV short of its level 100 ns into the ramp at ff_hot), which the
+   next note avoids.
+
+2.19 Long fingers of intermediate length (second attempt at dnl_high)
+   Cause: dnl_high needs a ratio sigma near 2 %, and the 0.5/20 um long
+   fingers of note 2.15 put 100 um2 of gate on the held bias, whose
+   recovery after each ramp-end dip was slow. Once the long fingers are
+   longer than about 8 um the short fingers' mismatch dominates: at
+   0.5/12 um long fingers, 0.8/0.5 um short ones leave 3.0 % and 0.8/1.0
+   um ones 1.9 %.
+   Fix: long fingers 0.5/12 um (60 um2 of gate on the held bias) and short
+   fingers 0.8/1.0 um.
+
+   The table below gives the ratio's sigma and its change with the output
+   voltage (one DC run at tt of 40 copies of the mirror, each with its own
+   draws, RAMP at 0.8 V, two seeds; ratio at 0.3 V against 0.8 V at tt
+   and ss_cold). These are exploration runs outside the benches.
+
+   ============ ============ ============= =================
+   Long (um)    Short (um)   Ratio sigma   Ratio at 0.3 V
+   ============ ============ ============= =================
+   0.5 / 4      0.8 / 0.5    5.9 %         -3.5 %, -3.5 %
+   0.5 / 8      0.8 / 0.5    3.9 %
+   0.5 / 12     0.8 / 0.5    3.0 %         -2.0 %, -2.0 %
+   0.5 / 8      0.8 / 1.0    2.4 - 2.6 %   -2.3 %, -2.4 %
+   0.5 / 12     0.8 / 1.0    1.8 - 2.0 %   -1.9 %, -2.0 %
+   0.5 / 12     0.8 / 2.0    1.4 - 1.6 %   -1.6 %, -1.6 %
+   0.5 / 12     1.2 / 1.0    1.3 - 1.5 %   -1.5 %, -1.6 %
+   0.5 / 16     0.8 / 1.0    1.5 - 1.6 %   -1.6 %, -1.7 %
+   0.5 / 20     1.2 / 0.5    1.4 %
+   ============ ============ ============= =================
+
+   The trim table (`make trim`) keeps its codes: tt 4 (0.995), ss_cold 1
+   (0.993), ff_hot 7 (1.032). The dnl bench (`signoff sim
+   signoff/mbaquad.toml dnl --corner tt --samples 40 -j 3`) reads dnl_max
+   0.25 to 0.87 LSB (sample 22), dnl_min -0.25 LSB at worst and no missing
+   code; the span over a step ranges from 0.926 to 1.010 (sigma 1.9 %).
+   The model bench (`signoff sim signoff/mbaquad.toml model --corner
+   tt,ss_cold,ff_hot --samples 0`) reads, model / transistors, tt 80 / 80
+   and 197 / 198, ss_cold 80 / 80 and 196 / 197, ff_hot 77 / 78 and
+   195 / 195 (model_agreement 1 LSB at each corner); the first ramp spans
+   0.93, 0.89 and 0.83 SAR steps (0.86, 0.78 and 0.67 with the old
+   mirror), the later one 0.98, 0.99 and 1.01. The column at tt reads a
+   quadrant error of 0.90 LSB, 19.0 pJ and a dark end of 11.0 codes; the
+   idle bench at ff_hot 262 nA and over-range codes 255 / 255.
+
+   The ripple bench (`signoff sim signoff/mbaquad.toml ripple --corner C
+   --samples 0`) reads 1 LSB at tt and ss_cold and 2 LSB at ff_hot, in
+   the strobe case's left conversion. There the fourth SAR comparison had
+   +1.74 mV on the comparator's input and decided low, because the
+   supply's edge 2 ns after the strobe fell inside the comparator's
+   regeneration (3 ns at that input at ff_hot); the clean strip decided
+   high at +1.66 mV. RAMP stood at VREFH throughout, so the sink took no
+   part. An exploration copy of the same deck at reltol 1e-5 reads 1 LSB
+   at ff_hot (aligned -1 / -1, quarter 0 / +1, strobe 0 / 0), with that
+   comparison at +1.26 mV deciding high. The held bias at ff_hot dips
+   67 mV at each ramp end (44 mV with the old mirror, 85 mV with that of
+   note 2.15) and stands 3 mV short of its level 100 ns into the ramp
+   (0 and 12 mV).
+
+2.20 Wider short fingers (third attempt at dnl_high)
+   Cause: the mirror of note 2.19 left dnl_high only 0.13 LSB of margin,
+   and its short fingers still carried most of the ratio's mismatch.
+   Fix: short fingers 1.2/1.0 um over the same 0.5/12 um long fingers,
+   ratio sigma 1.3 to 1.5 % (table of note 2.19). The output stays
+   saturated down to 0.3 V (ratio 1.5 to 1.6 % low there at tt, ss_cold
+   and ff_hot). The wider output fingers take more charge from the held bias
+   at enable, so the ramp starts later.
+
+   The table below gives the held bias and the ramp's start at tt
+   (exploration copy of dnl_ramp.sp without mismatch at the trim code,
+   the second ramp; linear fit over 300 to 700 ns of the ramp).
+
+   ================== ============ ================= ===========
+   Mirror             Dip (mV)     Short at 20 ns    Late start
+   ================== ============ ================= ===========
+   0.5/4, 0.8/0.5     37.5         5.5 mV            2.5 ns
+   0.5/12, 0.8/1.0    59.3         24.3 mV           9.8 ns
+   0.5/12, 1.2/1.0    65.3         32.2 mV           14.6 ns
+   ================== ============ ================= ===========
+
+   The trim table keeps its codes: tt 4 (0.989), ss_cold 1 (0.987),
+   ff_hot 7 (1.026, within the 3 % of the design review's DR-8). The dnl
+   bench reads dnl_max 0.37 to 0.75 LSB (sample 12), dnl_min -0.25 LSB
+   at worst and no missing code; the span over a step ranges from 0.938
+   to 0.996 (sigma 1.3 %). The model bench reads the same codes as in note
+   2.19 (model_agreement 1 LSB at each corner); the first ramp spans 0.93,
+   0.89 and 0.83 SAR steps. The column at tt reads a quadrant error of
+   1.36 LSB, 19.5 pJ and a dark end of 9.7 codes; the idle bench at
+   ff_hot 262 nA and over-range codes 255 / 255. Both planted sink faults
+   still apply: sink_finger_missing reads dnl_low -1 LSB and 27 missing
+   codes (`signoff sim` of the dnl bench on a patched copy, 2 samples),
+   and slope_unit_slip moves the trim table to tt 5, ss_cold 2 and
+   ff_hot 7 at 1.072 (`python3 tools/trim_table.py` on a patched copy).
+
+   The ripple bench reads 1 LSB at tt and ss_cold and 2 LSB at ff_hot:
+   clean left code 79, quarter and strobe cases 81 on the left, strobe
+   case -2 on the right. An exploration copy at reltol 1e-5 reads 1 LSB
+   (clean left 80; aligned 0 / -1, quarter +1 / 0, strobe 0 / 0), the
+   quarter case's left input again 2.5 mV above the clean strip's from
+   the first SAR comparison on.
+
+   Both mirrors of notes 2.19 and 2.20 meet dnl_high and hold every other
+   bench but the ripple bench at ff_hot, whose move comes from the front
+   end and the comparator (note 2.18). The sink therefore went back to the
+   0.5/4 um and 0.8/0.5 um fingers with its trim table (`make trim`
+   reproduces tt 4 at 1.0060, ss_cold 1 at 1.0066 and ff_hot 7 at
+   1.0456), and dnl_high stays on the pending list. The mirror of this
+   note is kept in commit 7d80b0a, ready for when the left quadrant's
+   shift under ripple is smaller or the ripple bench decides its
+   comparisons at a tighter reltol.
+
 3. Logic, benches and sign-off
 ==============================
 
@@ -575,6 +709,20 @@ figure, from the column or ripple bench on the schematic.
    runs at reltol 1e-5, note 2.16). The row stays on the pending list with
    that figure.
 
+4.4 Model DNL, highest of 40 draws (limit +1.0 LSB), missed
+   The 0.5/4 um mirror reads +1.50 LSB at tt sample 22 (note 2.15).
+   Attempt 1: long fingers 0.5/20 um and short fingers 1.2/0.5 um, +0.75
+   LSB; the ripple bench then read 2 LSB at ff_hot (note 2.17).
+   Attempt 2: long fingers 0.5/12 um and short fingers 0.8/1.0 um, +0.87
+   LSB; the ripple bench read 2 LSB at ff_hot (note 2.19).
+   Attempt 3: short fingers 1.2/1.0 um on the same long fingers, +0.75
+   LSB; the ripple bench read 2 LSB at ff_hot (note 2.20).
+   Each was taken back. The ripple bench's move does not come from the
+   sink (note 2.18): the rippled strips' ramps follow the clean strip's
+   within 0.4 mV, and the same deck at reltol 1e-5 reads 1 LSB at ff_hot
+   with the mirrors of attempts 2 and 3. The row stays on the pending
+   list with +1.50 LSB.
+
 5. Crossed corners
 ==================
 
@@ -650,3 +798,11 @@ passives of ss_cold and ff_hot. The photodiode's light follows the process
    pending list: the gate drift above 1 mV of note 5.1, and the trim range,
    which also ends at ff_hot itself (code 7, span 1.046 on the extracted
    core).
+
+   A unit of trim moves the span by 5.6 % at ss_cold, 4.7 % at tt and
+   3.9 % at ff_hot (a straight-line fit of the inverse span over the eight
+   codes of `make trim`), and the fit reaches 1.0 at codes 1.1, 4.2 and
+   8.1, and near -0.3 at ss, 1.98 V, -20 C. Eight evenly spaced codes over
+   that spread of about 8.4 units hold every corner within 3 % only with
+   no margin at the ss end, so a wider range needs steps that grow with
+   the code, for example one bit that scales the mirror's current.
