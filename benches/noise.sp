@@ -16,7 +16,7 @@ mbaquad noise bench: temporal noise of the CTA transfer at the array top
 * Sampled terms, added in quadrature as estimates from the unit capacitor
 * at the corner: the top reset (kT over the 32 units of the joined top),
 * the VTH precharge (kT over its 32 units), and the auto-zero (kT over the
-* 20-unit gate hold, times the gain of 2, averaged over four transfers).
+* 30-unit gate hold, times the gain of 2, averaged over four transfers).
 * The comparator's input noise comes from .noise in its integration phase,
 * integrated to 1 GHz, about the inverse of twice its integration time.
 * None of these is a periodic noise analysis.
@@ -75,8 +75,8 @@ HHOLDN hold_n 0 VHOLDN 10k
 * ties each gate to its drain for DC only (100 x gmin; pole near 20 Hz);
 * 1 GOhm sets the top's DC level (pole near 150 Hz). Both lie well below
 * the 10 kHz band edge and add about 1 % to the variance.
-ISRCA vrefh xdut.xctaa.src {itail}
-ISRCB vrefh xdut.xctab.src {itail}
+ISRCA vrefh xdut.xctaa.source {itail}
+ISRCB vrefh xdut.xctab.source {itail}
 ITOP  vtop  0 {2*itail}
 RTOP  vtop  vmid 1g
 VMID  vmid  0 {vdrain}
@@ -86,8 +86,8 @@ RGATEB xdut.xctab.gate xdut.outb 10g
 .control
 set num_threads=1
 op
-let vsg_a = v(xdut.xctaa.src) - v(xdut.xctaa.gate)
-let vsd_a = v(xdut.xctaa.src) - v(xdut.outa)
+let vsg_a = v(xdut.xctaa.source) - v(xdut.xctaa.gate)
+let vsd_a = v(xdut.xctaa.source) - v(xdut.outa)
 print vsg_a vsd_a v(vtop)
 
 * ---------------------------------------------------------- LSB at the top
@@ -117,7 +117,7 @@ let comparator_lsb_rms = inoise_total/ac1.lsb_top
 * ---------------------------------------------------------- sampled terms
 let top_reset_lsb_rms  = sqrt(ac1.kt/(32*ac1.unit_farads))/ac1.lsb_top
 let precharge_lsb_rms  = sqrt(ac1.kt/(32*ac1.unit_farads))/ac1.lsb_top
-let auto_zero_lsb_rms  = sqrt(ac1.kt/(20*ac1.unit_farads))/ac1.lsb_top
+let auto_zero_lsb_rms  = sqrt(ac1.kt/(30*ac1.unit_farads))/ac1.lsb_top
 let transfer_lsb_rms   = noise2.transfer_lsb_rms
 let input_lsb_rms      = sqrt(transfer_lsb_rms^2 + top_reset_lsb_rms^2 + precharge_lsb_rms^2
 +                        + auto_zero_lsb_rms^2 + comparator_lsb_rms^2)

@@ -52,6 +52,12 @@ XPD11 pd11 0 photodiode d1=0.14 d2=0.14 d3=0.14 d4=0.14 d5=0.14
 XPD12 pd12 0 photodiode d1=0.22 d2=0.22 d3=0.22 d4=0.22 d5=0.22
 XPD13 pd13 0 photodiode d1=0.34 d2=0.34 d3=0.34 d4=0.34 d5=0.34
 
+* ------------------------------------------------------------ tolerance
+* At the default reltol the comparator's decisions near its threshold
+* wander over about 1.4 mV (0.45 LSB), so the code move read 1 or 2 LSB
+* with the netlist's node order alone; 1e-4 costs about twice the time.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(supply)

@@ -34,36 +34,37 @@ XMT2BP trim_on_2 trim_b_2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 
 * IBIAS = 1 uA. Each side is a self-cascode: narrow long fingers under
 * wider short ones on the same gate. Every finger of a kind is the same
 * size, so the kit's width-dependent corner shifts leave the 6:4 ratio
-* alone (unequal cascode widths moved it 2 % at ss_cold). 12 um2 against
-* 8 um2 of long fingers gives about 2 % ratio sigma.
-XMIC1 IBIAS bias input_mid VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMIC2 IBIAS bias input_mid VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMIC3 IBIAS bias input_mid VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMIB1 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMIB2 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMIB3 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMIB4 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMIB5 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMIB6 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* alone (unequal cascode widths moved it 2 % at ss_cold). The 6:4 ratio's
+* sigma is about 1.4 % at tt. Longer long fingers match better but load
+* the held bias: at 0.5/20 um it recovered over 100 ns after each dip.
+XMIC1 IBIAS bias input_mid VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1.0 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMIC2 IBIAS bias input_mid VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1.0 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMIC3 IBIAS bias input_mid VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1.0 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMIB1 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIB2 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIB3 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIB4 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIB5 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIB6 input_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------ bias hold
 * The bench gates IBIAS off outside the ramp. The diode opens with EN, so
 * the gate holds its level and the next ramp starts at full current
 * instead of recharging about 0.3 V of decay (a 20 ns late start at
-* ss_cold). The held gate still dips about 40 mV at each ramp end, as the
+* ss_cold). The held gate still dips about 65 mV at each ramp end, as the
 * long fingers' drains collapse, and recovers at the next start (about
-* 6 ns late at tt). The very first ramp after power-up starts late.
+* 15 ns late at tt). The very first ramp after power-up starts late.
 XMHN IBIAS en_on bias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHP IBIAS en_b  bias VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ mirror output
 * four of the six input fingers: 0.67 uA into about 19 units, 1 V/us
-XMOC1 RAMP output_gate output_mid VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMOC2 RAMP output_gate output_mid VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMOB1 output_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOB2 output_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOB3 output_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOB4 output_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOC1 RAMP output_gate output_mid VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1.0 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMOC2 RAMP output_gate output_mid VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1.0 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMOB1 output_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOB2 output_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOB3 output_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOB4 output_mid bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------ enable
 * The switch sits on the small cascode gate only, so turning the sink on

@@ -125,10 +125,8 @@ another run is named.
    pulled to -0.16 to -0.18 V through the drain-to-well junction; the off
    selects then see about 0.18 V of gate drive through the conversion.
    On the extracted core the dip is -81 to -133 mV (sign-off run).
-   Open: the fix needs the kick to fall while the select is still closed,
-   or a drain reset after the transfer, both a change of the drawn core;
-   the drain reset of note 1.21 read a ripple move of 2 LSB at tt. The
-   quadrant errors include the effect.
+   Fix: a drain reset held from the select's opening to the next
+   auto-zero (note 1.21).
 
 1.19 Gate hold and kick sizes
    Cause: a gate hold of 2 units lost 0.1 of gain, because the gate
@@ -136,8 +134,9 @@ another run is named.
    2 units (0.12 V on the source) left 0.1 SAR step of bend at the 0.02 V
    strip.
    Fix: C_H of 20 units in one MIM and a kick of 4 units (about 0.2 V).
+   C_H is 30 units since note 1.20.
 
-1.20 Gate drift of 1.06 mV at ss_cold on the extracted core, open
+1.20 Gate drift of 1.06 mV at ss_cold on the extracted core
    Cause: the drain's swing reaches the held gate through its gate-drain
    capacitance. The bench reads the gate from 2 ns before the select
    closes, when the current left after the release has carried the drain
@@ -185,20 +184,18 @@ another run is named.
    and ff_hot and -0.89 to 0.60 mV at the six crossings, lowest gain
    1.749 at ff_hot, quadrant error 0.43, 0.76 and 0.84 LSB, energy
    23.0 pJ at tt (19.1 pJ for the old core in the same bench), idle
-   current 288 nA at ff_hot. It was held back because the ripple bench's
-   code move read 2, 1 and 1 LSB at tt, ss_cold and ff_hot (`signoff sim
-   signoff/mbaquad.toml ripple --corner tt,ss_cold,ff_hot --samples 0`),
-   in the case with the ripple's edges a quarter clock off the clock
+   current 288 nA at ff_hot. At the ripple bench's former default reltol
+   its code move read 2, 1 and 1 LSB at tt, ss_cold and ff_hot (`signoff
+   sim signoff/mbaquad.toml ripple --corner tt,ss_cold,ff_hot --samples
+   0`), in the case with the ripple's edges a quarter clock off the clock
    edges; in copies of the ripple deck at tt, C_H of 30 and C_AZ of 24
    alone gave 3 LSB and the latch alone 2 LSB. The unchanged circuit also
-   reads 2 LSB at tt and ff_hot once its netlist order changes (note
-   1.22), so the ripple row has no margin of its own, and these moves
-   cannot yet be told from the simulator's ordering: with the core's
-   netlist lines in two other orders, the old circuit read 1 and 1 LSB at
-   tt and this one 2 LSB. The row stays on the pending list until the
-   ripple move has margin.
+   read 2 LSB at tt and ff_hot once its netlist order changed (note
+   1.22), so those moves could not be told from the simulator's error.
+   With the ripple bench at reltol 1e-4 (note 3.18) this core, with the
+   sink of note 2.20, reads 1 LSB at every corner, and it is drawn.
 
-1.21 Drain reset after the transfer, open
+1.21 Drain reset after the transfer
    Cause: note 1.18. A reset whenever both AZ and the kick are low would
    also hold the drain at VSS between the release and the select closing,
    where it rises to 0.46 V at ss_cold; by note 1.20 that adds about
@@ -218,13 +215,15 @@ another run is named.
    the whole run read -42, -42 and -39 mV at tt, ss_cold and ff_hot and
    -37 to -45 mV at the six crossings. The latch alone added 1.5 pJ a
    quadrant at ss_cold (17.8 to 19.3 pJ) and read a ripple move of 2 LSB
-   at tt (note 1.20); it was held back with the gate hold.
+   at tt at the ripple bench's former default reltol (note 1.20). It is
+   drawn with the gate hold; the ripple bench at reltol 1e-4 reads 1 LSB
+   at every corner (note 3.18).
    Attempt 3: C_H of 30 and C_AZ of 24 without the latch leave the
    floating drain at -93 mV at ss_cold and -54 to -87 mV at the other
    corners and crossings (cta bench, netlist edit), but move the ripple
    code by 3 LSB (note 1.20).
 
-1.22 Node names of the CTA, unchanged
+1.22 Node names of the CTA
    Cause: renaming the CTA's internal nodes to whole words changes the
    order of the nodes in the netlists, and the column and ripple benches
    are sensitive to that order at the level of one code. With the
@@ -236,8 +235,10 @@ another run is named.
    reordered its risers, which are placed by sorted key: on the same
    circuit the pedestal moved from -1.25 to -0.73 SAR steps and the drift
    from 1.06 to 1.24 mV at ss_cold (cta bench).
-   Open: the names stay as they are until the ripple row has margin; the
-   layout script's riser order should not follow its net keys.
+   Fix: the names are whole words, drawn with the gate hold of note 1.20,
+   whose figures were read after the rename, and the ripple bench decides
+   at reltol 1e-4 (note 3.18). Open: the layout script still places its
+   risers in the order of its net keys.
 
 2. Conversion path
 ==================
@@ -585,14 +586,10 @@ another run is named.
    the first SAR comparison on.
 
    Both mirrors of notes 2.19 and 2.20 meet dnl_high and hold every other
-   bench but the ripple bench at ff_hot, whose move comes from the front
-   end and the comparator (note 2.18). The sink therefore went back to the
-   0.5/4 um and 0.8/0.5 um fingers with its trim table (`make trim`
-   reproduces tt 4 at 1.0060, ss_cold 1 at 1.0066 and ff_hot 7 at
-   1.0456), and dnl_high stays on the pending list. The mirror of this
-   note is kept in commit 7d80b0a, ready for when the left quadrant's
-   shift under ripple is smaller or the ripple bench decides its
-   comparisons at a tighter reltol.
+   bench but the ripple bench at ff_hot at its former default reltol,
+   whose move comes from the front end and the comparator (note 2.18).
+   The ripple bench now decides at reltol 1e-4 (note 3.18), where this
+   mirror reads 1 LSB at every corner, so the sink keeps it.
 
 3. Logic, benches and sign-off
 ==============================
@@ -835,6 +832,36 @@ another run is named.
    195 / 196, model_agreement 1 LSB), with 15,993 rows against 16,586 and
    15,670 against 16,211.
 
+3.18 Ripple bench decided by the solver's error
+   Cause: at the default reltol (1e-3) the comparator's decisions within
+   about 2 mV of its threshold wander over about 1.4 mV (note 2.18), and
+   the quarter-clock case carries a true shift of about 0.8 LSB on the
+   left quadrant. The code move therefore read 1 or 2 LSB by the solver's
+   error alone: the unchanged circuit read 2 LSB at tt and ff_hot with
+   its CTA nodes renamed (note 1.22), and the sinks of notes 2.19 and 2.20
+   and the gate hold of note 1.20 read 2 LSB where the same decks at
+   reltol 1e-5 read 1 LSB.
+   Fix: the ripple deck runs at reltol 1e-4, about twice the time of the
+   default (949 to 1,123 s a corner against 441 to 480 s, beside other
+   runs). Its time-out is 185 minutes, three times the longest run scaled
+   to a machine 3.24 times slower.
+
+   The table below gives the code move at each corner at reltol 1e-4
+   (`signoff sim signoff/mbaquad.toml ripple --corner tt,ss_cold,ff_hot
+   --samples 0`), with the sink of note 2.20 alone and with it and the
+   core of notes 1.20 to 1.22; the clean codes are left / right.
+
+   ================= ========= ================ ==================
+   Tree              Corner    Clean codes      Code move (LSB)
+   ================= ========= ================ ==================
+   sink of 2.20      tt        80 / 197         1
+   sink of 2.20      ss_cold   79 / 196         1
+   sink of 2.20      ff_hot    80 / 197         1
+   with core 1.20    tt        94 / 211         1
+   with core 1.20    ss_cold   93 / 209         1
+   with core 1.20    ff_hot    95 / 211         1
+   ================= ========= ================ ==================
+
 4. Limits missed on the way
 ===========================
 
@@ -902,7 +929,7 @@ figure, from the column or ripple bench on the schematic.
    only its stop time was trimmed, about 3.5 % of the strip (about 0.4 R
    over the three corners).
 
-4.4 Model DNL, highest of 40 draws (limit +1.0 LSB), missed
+4.4 Model DNL, highest of 40 draws (limit +1.0 LSB), now met
    The 0.5/4 um mirror reads +1.50 LSB at tt sample 22 (note 2.15).
    Attempt 1: long fingers 0.5/20 um and short fingers 1.2/0.5 um, +0.75
    LSB; the ripple bench then read 2 LSB at ff_hot (note 2.17).
@@ -910,11 +937,11 @@ figure, from the column or ripple bench on the schematic.
    LSB; the ripple bench read 2 LSB at ff_hot (note 2.19).
    Attempt 3: short fingers 1.2/1.0 um on the same long fingers, +0.75
    LSB; the ripple bench read 2 LSB at ff_hot (note 2.20).
-   Each was taken back. The ripple bench's move does not come from the
-   sink (note 2.18): the rippled strips' ramps follow the clean strip's
-   within 0.4 mV, and the same deck at reltol 1e-5 reads 1 LSB at ff_hot
-   with the mirrors of attempts 2 and 3. The row stays on the pending
-   list with +1.50 LSB.
+   Each was taken back at first. The ripple bench's move does not come
+   from the sink (note 2.18): the rippled strips' ramps follow the clean
+   strip's within 0.4 mV, and the same deck at reltol 1e-5 reads 1 LSB at
+   ff_hot with the mirrors of attempts 2 and 3. With the ripple bench at
+   reltol 1e-4 (note 3.18) the mirror of attempt 3 is drawn.
 
 5. Crossed corners
 ==================

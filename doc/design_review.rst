@@ -47,8 +47,11 @@ pending list of the sign-off configuration.
        by 30 mV in a transfer.
      - high
      - MIM hold capacitor from the gate to VSS and a long-channel diode
-       switch. The hold is 20 units, not 2: the gate-to-well capacitance
-       (well on the source) cost 0.1 of gain with 2 units.
+       switch. The hold is 30 units, not 2: the gate-to-well capacitance
+       (well on the source) cost 0.1 of gain with 2 units, and with 20 units
+       the drain's swing through the gate-drain capacitance moved the gate
+       1.06 mV over a transfer at ss_cold on the extracted core (design
+       notes 1.20).
      - cta_gain at every corner; gate_drift holds the gate's change over a
        transfer within 1 mV at every corner.
    * - DR-3
@@ -229,9 +232,10 @@ bench and held by no row.
      - Group tops and CTA drains dipped to -0.32 V at every transfer.
      - high
      - Both row offset lines come from the sequencer, B3 at row clock 8 and
-       B4 at row clock 11. The drain left floating after the transfer still
-       falls to -81 to -133 mV on the extracted core (design notes 1.18),
-       which stays open.
+       B4 at row clock 11. After the transfer a latch in each CTA holds the
+       drain at VSS until the next auto-zero, so the kick's fall no longer
+       pulls the floating drain to -81 to -133 mV (design notes 1.18 and
+       1.21).
      - group_top_dip and drain_dip (at least -100 mV over a transfer, every
        corner); dip_floating_mv printed, not judged.
    * - C-6

@@ -9,7 +9,7 @@
 #   pair row 1   the CTA PMOS and the switches on the drains and group tops;
 #                NMOS face down, PMOS up, onto one met1 channel
 #   cap row      gate hold and auto-zero capacitors, met3 channel
-#   pair rows    2 to 4: drivers, PMOS above and NMOS below
+#   pair rows    2 to 5: drivers, PMOS above and NMOS below
 # Each net has one track in each channel it touches; a net in more than one
 # channel, or a port, gets a met2 riser left or right of the stack. Every
 # terminal is strapped straight onto its track. The group tops and the CTA
@@ -28,8 +28,9 @@ array set size {
     avgn    {1.0  0.15 1}
     avgp    {1.0  0.35 1}
     unit    {4 4}
-    ch      {18.53 18.53}
-    caz     {16.56 16.56}
+    kickn   {0.42 1    1}
+    ch      {18.53 27.47}
+    caz     {16.56 24.55}
 }
 set N  sky130_fd_pr__nfet_01v8
 set P  sky130_fd_pr__pfet_01v8
@@ -39,46 +40,59 @@ set PL sky130_fd_pr__pfet_01v8_lvt
 # ---------------------------------------------------------------- devices
 # name model size gate source drain row slot. Row k is pair row k, a slot
 # 3.6 um; an NMOS sits half a slot right of the PMOS of its slot. One CTA
-# is written once; CTA B is CTA A mirrored (PMOS slot 22 - s, NMOS 21 - s,
-# row 2 -> 3). Row 1 keeps slots 5, 9, 13 and 17 of its PMOS free for the
-# group-top drops, and NMOS slots 6 and 15 free under the CTA PMOS.
+# is written once, % standing for its side; CTA B is CTA A mirrored (PMOS
+# slot 22 - s, NMOS 21 - s, row 2 -> 3; row 5 holds both). Row 1 keeps
+# slots 5, 9, 13 and 17 of its PMOS free for the group-top drops, and NMOS
+# slots 6 and 15 free under the CTA PMOS.
 set cta {
-    MAZ1P   P  min  AZ      VDD     AZB_    2  0
-    MAZ1N   N  min  AZ      VSS     AZB_    2  0
-    MAZ2P   P  min  AZB_    VDD     AZD_    2  1
-    MAZ2N   N  min  AZB_    VSS     AZD_    2  1
-    MAZ3P   P  min  AZD_    VDD     AZR_    2  2
-    MAZ3N   N  min  AZD_    VSS     AZR_    2  2
-    MCL1P   P  min  CLAMP   VDD     CLB_    2  3
-    MCL1N   N  min  CLAMP   VSS     CLB_    2  3
-    MCL2P   P  min  CLB_    VDD     CLD_    2  4
-    MCL2N   N  min  CLB_    VSS     CLD_    2  4
-    MCL3P   P  min  CLD_    VDD     CLE_    2  5
-    MCL3N   N  min  CLD_    VSS     CLE_    2  5
-    MORSPA  P  min  CLE_    VDD     ORSM_   2  6
-    MORSPB  P  min  AZD_    ORSM_   ORST_   2  7
-    MORSNA  N  min  CLE_    VSS     ORST_   2  6
-    MORSNB  N  min  AZD_    VSS     ORST_   2  7
-    MSELPA  P  min  SELR0   VDD     SELM_   2  8
-    MSELPB  P  min  SELR1   SELM_   SELN_   2  9
-    MSELNA  N  min  SELR0   VSS     SELN_   2  8
-    MSELNB  N  min  SELR1   VSS     SELN_   2  9
-    MKCKPA  P  min  CLD_    VDD     KCKM_   2  10
-    MKCKPB  P  min  SELN_   KCKM_   KCK_    2  11
-    MKCKNA  N  min  CLD_    VSS     KCK_    2  10
-    MKCKNB  N  min  SELN_   VSS     KCK_    2  11
-    MKCKBP  P  min  KCK_    VDD     KCKB_   2  12
-    MKCKBN  N  min  KCK_    VSS     KCKB_   2  12
-    MCLAMP  N  min  CLD_    VSS     COL_    2  13
-    MKICKN  N  min  KCKB_   VSS     KICK_   2  14
-    MKICKP  P  min  KCKB_   VREFH   KICK_   2  14
-    MAZRST  N  min  CLD_    VSS     CAZ_    2  15
-    MAMP    P  amp  GATE_   SRC_    OUT_    1  6.5
-    MHOLD   P  hold AZR_    VREFH   SRC_    2  13
-    MDIODE  N  diode AZD_   OUT_    GATE_   1  5
-    MORST   N  min  ORST_   VSS     OUT_    1  3
-    MAZ     N  min  AZD_    AZN_    OUT_    1  7
-    MAZCL   N  min  CLB_    CAZ_    AZN_    2  16
+    MAZ1P   P  min    AZ               VDD                      az_b_%                   2  0
+    MAZ1N   N  min    AZ               VSS                      az_b_%                   2  0
+    MAZ2P   P  min    az_b_%           VDD                      az_delayed_%             2  1
+    MAZ2N   N  min    az_b_%           VSS                      az_delayed_%             2  1
+    MAZ3P   P  min    az_delayed_%     VDD                      hold_b_%                 2  2
+    MAZ3N   N  min    az_delayed_%     VSS                      hold_b_%                 2  2
+    MCL1P   P  min    CLAMP            VDD                      clamp_b_%                2  3
+    MCL1N   N  min    CLAMP            VSS                      clamp_b_%                2  3
+    MCL2P   P  min    clamp_b_%        VDD                      clamp_delayed_%          2  4
+    MCL2N   N  min    clamp_b_%        VSS                      clamp_delayed_%          2  4
+    MCL3P   P  min    clamp_delayed_%  VDD                      clamp_late_b_%           2  5
+    MCL3N   N  min    clamp_delayed_%  VSS                      clamp_late_b_%           2  5
+    MSELPA  P  min    SELR0            VDD                      select_pull_up_%         2  8
+    MSELPB  P  min    SELR1            select_pull_up_%         select_none_%            2  9
+    MSELNA  N  min    SELR0            VSS                      select_none_%            2  8
+    MSELNB  N  min    SELR1            VSS                      select_none_%            2  9
+    MKCKPA  P  min    clamp_delayed_%  VDD                      kick_pull_up_%           2  10
+    MKCKPB  P  min    select_none_%    kick_pull_up_%           kick_on_%                2  11
+    MKCKNA  N  min    clamp_delayed_%  VSS                      kick_on_%                2  10
+    MKCKNB  N  min    select_none_%    VSS                      kick_on_%                2  11
+    MKCKBP  P  min    kick_on_%        VDD                      kick_b_%                 2  12
+    MKCKBN  N  min    kick_on_%        VSS                      kick_b_%                 2  12
+    MCLAMP  N  min    clamp_delayed_%  VSS                      COL%                     2  13
+    MKICKN  N  kickn  kick_b_%         VSS                      kick_%                   2  14
+    MKICKP  P  min    kick_b_%         VREFH                    kick_%                   2  14
+    MAZRST  N  min    clamp_delayed_%  VSS                      az_capacitor_%           2  15
+    MAMP    P  amp    gate_%           source_%                 OUT%                     1  6.5
+    MHOLD   P  hold   hold_b_%         VREFH                    source_%                 2  13
+    MDIODE  N  diode  az_delayed_%     OUT%                     gate_%                   1  5
+    MORST   N  min    drain_reset_%    VSS                      OUT%                     1  3
+    MAZ     N  min    az_delayed_%     az_join_%                OUT%                     1  7
+    MAZCL   N  min    clamp_b_%        az_capacitor_%           az_join_%                2  16
+    MTRQPA  P  min    az_delayed_%     VDD                      transferred_pull_up_%    5  0
+    MTRQPB  P  min    transferred_b_%  transferred_pull_up_%    transferred_%            5  1
+    MTRQNA  N  min    az_delayed_%     VSS                      transferred_%            5  0
+    MTRQNB  N  min    transferred_b_%  VSS                      transferred_%            5  1
+    MTRBPA  P  min    kick_on_%        VDD                      transferred_b_pull_up_%  5  2
+    MTRBPB  P  min    transferred_%    transferred_b_pull_up_%  transferred_b_%          5  3
+    MTRBNA  N  min    kick_on_%        VSS                      transferred_b_%          5  2
+    MTRBNB  N  min    transferred_%    VSS                      transferred_b_%          5  3
+    MORSPA  P  min    az_delayed_%     VDD                      reset_pull_up_1_%        5  4
+    MORSPB  P  min    kick_on_%        reset_pull_up_1_%        reset_pull_up_2_%        5  5
+    MORSPC  P  min    transferred_b_%  reset_pull_up_2_%        drain_reset_%            5  6
+    MORSPD  P  min    clamp_late_b_%   reset_pull_up_2_%        drain_reset_%            5  7
+    MORSNA  N  min    az_delayed_%     VSS                      drain_reset_%            5  4
+    MORSNB  N  min    kick_on_%        VSS                      drain_reset_%            5  5
+    MORSNC  N  min    transferred_b_%  reset_pull_down_%        drain_reset_%            5  6
+    MORSND  N  min    clamp_late_b_%   VSS                      reset_pull_down_%        5  7
 }
 set qarray {
     MSELT0P P  min  S0B     OUTA    T0      1  4
@@ -169,7 +183,7 @@ proc unit_nets {r c} {
     if {$r == 0 || $r == 10 || $c == 0 || $c == 9} { return {VSS VSS} }
     if {$r >= 5} {
         set s [expr {$c <= 4 ? "A" : "B"}]
-        return [list SRC$s [expr {$r == 7 ? "KICK$s" : "COL$s"}]]
+        return [list source_$s [expr {$r == 7 ? "kick_$s" : "COL$s"}]]
     }
     lassign [lindex $group $c] top side
     set line [expr {$top in {T0 T1} ? "R0" : "R1"}]
@@ -197,9 +211,9 @@ set left  {VSS VREFH COLA AZ CLAMP SELR0 SELR1 BOT4R0 BOT3R0 BOT2 BOTF B4 B3 B2
 # drains and the two group-top rows have an empty row on each side.
 set nmos_above {1}   ;# pair rows with their NMOS above the channel
 set trackrows(p1) {
-    AVD TRD S1D S0D {ORSTA ORSTB} {AZNA AZNB} {AZDA AZDB}
-    - {OUTA OUTB} - {T2 T3} {T0 T1} -
-    VTOP AVB S1B S0B VSS {GATEA GATEB} VSS {SRCA SRCB}
+    AVD TRD S1D S0D {drain_reset_A drain_reset_B} {az_join_A az_join_B}
+    {az_delayed_A az_delayed_B} - {OUTA OUTB} - {T2 T3} {T0 T1} -
+    VTOP AVB S1B S0B VSS {gate_A gate_B} VSS {source_A source_B}
 }
 
 # ---------------------------------------------------------------- geometry
@@ -278,7 +292,7 @@ proc add_dev {name model key g s d row slot} {
 }
 foreach {name m key g s d row slot} $cta {
     foreach side {A B} {
-        set map [list _ $side]
+        set map [list % $side]
         set r $row
         set sl $slot
         if {$side eq "B"} {
@@ -336,12 +350,12 @@ for {set r 0} {$r <= 10} {incr r} {
     }
 }
 foreach t {T0 T1 T2 T3} { chan_add a1 $t }
-foreach t {SRCA SRCB}   { chan_add a5 $t }
+foreach t {source_A source_B} { chan_add a5 $t }
 foreach dev $devs {
     lassign $dev name model w l nf g s d row
     foreach n [list $g $s $d] { chan_add p$row $n }
 }
-foreach n {VSS CAZA CAZB} { chan_add c $n }
+foreach n {VSS az_capacitor_A az_capacitor_B} { chan_add c $n }
 
 # drops: net x; group tops from a1, gates from their hold capacitor up
 # through the diode switch's drain
@@ -354,7 +368,7 @@ proc diode_drain {side} {
 }
 set drops [list T0 [expr {$XMID - 3 * $PX}] T2 [expr {$XMID - $PX}] \
                 T3 [expr {$XMID + $PX}]     T1 [expr {$XMID + 3 * $PX}] \
-                GATEA [diode_drain A] GATEB [diode_drain B]]
+                gate_A [diode_drain A] gate_B [diode_drain B]]
 
 set risers {}
 foreach id [array names chan] {
@@ -538,13 +552,13 @@ proc cap_row {y} {
     set z [expr {$h - $hw / 2.0 - $gap - 1.86 - $zw / 2.0}]
     set ybot $y
     foreach {name net w l x} [list \
-            XCAZ_A CAZA  $zw $zl $z \
-            XCH_A  GATEA $hw $hl $h \
-            XCH_B  GATEB $hw $hl [expr {2 * $XMID - $h}] \
-            XCAZ_B CAZB  $zw $zl [expr {2 * $XMID - $z}]] {
+            XCAZ_A az_capacitor_A $zw $zl $z \
+            XCH_A  gate_A         $hw $hl $h \
+            XCH_B  gate_B         $hw $hl [expr {2 * $XMID - $h}] \
+            XCAZ_B az_capacitor_B $zw $zl [expr {2 * $XMID - $z}]] {
         set yc [expr {$y - $l / 2.0 - 0.2}]
         place [master sky130_fd_pr__cap_mim_m3_1 w $w l $l] $name $x $yc
-        if {[string match GATE* $net]} {
+        if {[string match gate_* $net]} {
             set gatey($net) [expr {$yc + $l / 2.0 - 0.4}]
         } else {
             stub c $net [expr {$x - 0.73}] [expr {$yc - $l / 2.0 + 0.4}] 4 0.4
@@ -559,7 +573,7 @@ proc cap_row {y} {
 # pair row 1 tucks under the last array channel: its top metal is met1
 set y [pair_row 1 $y]
 set y [cap_row [expr {$y - 0.5}]]
-for {set k 2} {$k <= 4} {incr k} { set y [pair_row $k [expr {$y - 0.5}]] }
+for {set k 2} {$k <= 5} {incr k} { set y [pair_row $k [expr {$y - 0.5}]] }
 
 # ---- risers: met2 columns left and right of the stack
 set xl [expr {$X0 - 3.0}]
