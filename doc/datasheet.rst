@@ -78,7 +78,8 @@ Clocks       Action
              opens on the falling edge of clock 5
 6            group select closes, columns clamped, pixel reset
 7 to 11      follower charges the column to V2, the CTA transfers; the group
-             select opens on the falling edge of clock 11
+             select opens on the falling edge of clock 11, and a latch in
+             each CTA holds its drain at VSS until the next auto-zero
 12 to 23     row 1, the same
 24, 25       groups joined, VTH precharged to VSS, then C_K steps up
 26 to 39     left conversion: 5 SAR clocks, 8 single-slope comparisons,
@@ -111,7 +112,7 @@ the row's transfer, B3 at row clock 8 and B4 at row clock 11 (6 x 0.8 V).
 ==================
 
 Every figure below comes from the sign-off run inside the final CI run of
-2026-12-20 (a fresh clone of commit 40fc7d7: ``signoff run
+2026-12-20 (a fresh clone of commit b055cd0: ``signoff run
 signoff/core.toml`` and ``signoff run signoff/mbaquad.toml``). In every
 column-level figure the core is the extracted layout and the other blocks
 are schematics with estimated wire loads. The model rows come from the
@@ -126,24 +127,24 @@ worst figure, the corner of that figure and its source.
 ==============================  ==============  ==================  ===============  ==================
 Row                             Limit           Worst figure        Corner           Source
 ==============================  ==============  ==================  ===============  ==================
-Quadrant error, typical         2 LSB           1.02 LSB            tt               extracted core
-Quadrant error, every corner    3 LSB           1.35 LSB            ss_cold          extracted core
-Quadrant error, 8 samples       3 LSB           1.33 LSB            tt sample 5      extracted core
-CTA gain, each group top        1.7 to 2.05     1.752 to 1.803      ff_hot, ss_cold  extracted core
-CTA gain, core configuration    1.7 to 2.05     1.752 to 1.803      ff_hot, ss_cold  extracted core
+Quadrant error, typical         2 LSB           0.09 LSB            tt               extracted core
+Quadrant error, every corner    3 LSB           2.57 LSB            ff_hot           extracted core
+Quadrant error, 8 samples       3 LSB           1.38 LSB            tt sample 7      extracted core
+CTA gain, each group top        1.7 to 2.05     1.749 to 1.802      ff_hot, ss_cold  extracted core
+CTA gain, core configuration    1.7 to 2.05     1.749 to 1.802      ff_hot, ss_cold  extracted core
 Code move under supply ripple   1 LSB           1 LSB               every corner     extracted core
-Energy per quadrant             24 pJ           19.9 pJ             tt               extracted core
-Idle current                    1000 nA         262 nA              ff_hot           extracted core
-DNL, lowest of 40 draws         -0.9 LSB        -0.875 LSB          tt sample 19     model
-DNL, highest of 40 draws        1.0 LSB         1.50 LSB (missed)   tt sample 22     model
-Model against transistors       1 LSB           1 LSB               every corner     model, extracted
+Energy per quadrant             24 pJ           22.7 pJ             tt               extracted core
+Idle current                    1000 nA         288 nA              ff_hot           extracted core
+DNL, lowest of 40 draws         -0.9 LSB        -0.252 LSB          tt sample 24     model
+DNL, highest of 40 draws        1.0 LSB         0.751 LSB           tt sample 22     model
+Model against transistors       1 LSB           1 LSB               ss_cold, ff_hot  model, extracted
 Logic bench failures            0               0                   tt               logic in Icarus
 Unknown outputs after reset     0               0                   tt               logic in Icarus
 Setup slack, slow / fast        0 ns            37.40 / 38.95 ns    Liberty corners  OpenROAD flow
 Hold slack, slow / fast         0 ns            0.156 / 0.229 ns    Liberty corners  OpenROAD flow
 Derate in the flow's timing     5%              5%                                   OpenROAD flow
 Router violations               0               0                                    OpenROAD flow
-Energy (stretch)                12 pJ           19.9 pJ (missed)    tt               extracted core
+Energy (stretch)                12 pJ           22.7 pJ (missed)    tt               extracted core
 Noise (stretch, estimate)       0.5 LSB         0.41 LSB            ff_hot           extracted core
 ==============================  ==============  ==================  ===============  ==================
 
@@ -153,24 +154,26 @@ given in the table below from the same run.
 ===============================  ==============  ==================  ===============
 Row                              Limit           Worst figure        Corner
 ===============================  ==============  ==================  ===============
-Fitted code at zero signal       at least 1      9.3                 ff_hot
+Fitted code at zero signal       at least 1      25.5                tt
 Over-range code, left / right    255             255                 every corner
-Held gate drift, a transfer      1 mV            1.06 mV (missed)    ss_cold
-Pedestal on the joined top       3 SAR steps     -1.25               ss_cold
-Gain change, selects 1 ns early  1%              0.15%               ss_cold
-Lowest group top or drain        -100 mV         -44 mV              ff_hot
+Held gate drift, a transfer      1 mV            -0.77 mV            ff_hot
+Pedestal on the joined top       3 SAR steps     0.83                ff_hot
+Gain change, selects 1 ns early  1%              0.13%               tt
+Lowest group top or drain        -100 mV         -40 mV              ff_hot
 Missing codes, dnl ramp          0               0                   every sample
 ===============================  ==============  ==================  ===============
 
 The code scale follows from charge alone: a quadrant mean moves about 80 SAR
 steps a volt of column difference (640 codes), and 1 LSB is 3.125 mV at the
-DAC references. The measured gain at a group top is 1.75 to 1.80 rather
+DAC references. The measured gain at a group top is 1.749 to 1.802 rather
 than 2 on the extracted core, from the group tops' wiring and switch
 junctions. The code window is the pedestal plus 27.5 SAR steps of VTH lift,
-so a dark quadrant's fitted code stays near 10 at every corner. The noise
+so a dark quadrant's fitted code stays near 25 at every corner. The worst
+quadrant error, 2.57 LSB at ff_hot, is the left quadrant of the main
+pattern, which holds the 0.02 V pixel near the CTA's subthreshold bend. The noise
 estimate is dominated by the comparator's input pair in its integration
 phase; the sampled kT/C terms are each about 0.02 LSB. The drawn core
-measures 24,378 um2 and carries 1,660 fF of extracted wiring capacitance in
+measures 28,002 um2 and carries 1,876 fF of extracted wiring capacitance in
 all.
 
 The plots below were drawn by tools/plot_datasheet.py (``make plots``) from
@@ -209,9 +212,9 @@ strip of the same pattern at each corner (model bench, same sign-off run).
 ==========  ==================  ==================  ==========
 Corner      Model left / right  Transistors         Difference
 ==========  ==================  ==================  ==========
-tt          80 / 197            81 / 198            1 LSB
-ss_cold     80 / 196            80 / 197            1 LSB
-ff_hot      78 / 195            79 / 196            1 LSB
+tt          95 / 212            95 / 212            0 LSB
+ss_cold     93 / 209            93 / 210            1 LSB
+ff_hot      92 / 209            92 / 210            1 LSB
 ==========  ==================  ==================  ==========
 
 6. Verification status
@@ -226,16 +229,16 @@ input finger of the sink's mirror (dnl_low), the slope counter counting up
 (logic_bench), one C_SS unit (the rebuilt trim table) and one unit's bottom
 plate on the wrong line in the layout (LVS).
 
-The column's configuration ends SIGNOFF OPEN: every failure stands on its
-pending list. Two rows are missed: the model's DNL reaches +1.50 LSB in 4
-of 40 draws, from the sink mirror's mismatch (a better-matched mirror met
-it but moved the ripple code at ff_hot and was taken back), and the held
-gate drifts 1.06 mV over a transfer at ss_cold against 1 mV. Also on that
-list: the floating drain after a transfer, the drain wiring over its
-budget, the slope trim at the end of its range at ff_hot, and the CPU of
-the whole sign-off.
+The column's configuration ends SIGNOFF PASS in the same run: every row of
+the specification and every own row is met. Three items stand on its
+pending list: the CTA drains' wiring of 10.1 fF against a budget of 5 fF,
+the slope trim at the end of its range at ff_hot (code 7, span 1.027 of a
+SAR step), and the CPU of the whole sign-off (about 117 R against 40 R).
+The crossed corners of the design notes were last run on the redrawn core
+for the cta bench only; the ripple, column and trim benches were not run
+there again.
 
 The first strip after power-up is a special case: the sink's held bias
-starts from its leakage level, so its first ramp spans 0.97 to 0.98 of a
-SAR step against 0.99 to 1.02 for later ramps (model bench's block runs,
-same sign-off run); the model carries this.
+starts from its leakage level, so its first ramp spans 0.83 to 0.93 of a
+SAR step against 0.97 to 1.00 for later ramps (model bench's block runs at
+ff_hot and tt, same sign-off run); the model carries this.

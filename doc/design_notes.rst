@@ -843,8 +843,9 @@ another run is named.
    reltol 1e-5 read 1 LSB.
    Fix: the ripple deck runs at reltol 1e-4, about twice the time of the
    default (949 to 1,123 s a corner against 441 to 480 s, beside other
-   runs). Its time-out is 185 minutes, three times the longest run scaled
-   to a machine 3.24 times slower.
+   runs; 1,143 to 1,183 s in the final CI run of commit b055cd0). Its
+   time-out is 195 minutes, three times the longest run scaled to a
+   machine 3.24 times slower.
 
    The table below gives the code move at each corner at reltol 1e-4
    (`signoff sim signoff/mbaquad.toml ripple --corner tt,ss_cold,ff_hot
@@ -894,7 +895,7 @@ figure, from the column or ripple bench on the schematic.
    schematic (ripple bench alone). The row is met again; its figure on the
    extracted core is in the README's results.
 
-4.3 CPU of the whole sign-off (bar 30 R), missed
+4.3 CPU of the whole sign-off (bars 30 R and 40 R), missed
    R is the analysis time of benches/cta.sp of commit 26866a2 at tt, run
    alone on the machine that runs the sign-off. A column strip costs about
    0.78 R on the extracted core (the column bench at tt, three strips,
@@ -928,6 +929,16 @@ figure, from the column or ripple bench on the schematic.
    0.1 mV of the comparator's threshold, so the strip keeps reltol 1e-5;
    only its stop time was trimmed, about 3.5 % of the strip (about 0.4 R
    over the three corners).
+   The ripple bench then went to reltol 1e-4 (note 3.18), about twice its
+   time, and the redrawn core's column runs take about 8% longer (note
+   1.21). The final CI run of commit b055cd0 counted 110.7 R of ngspice
+   analysis time (tools/cpu_table.py, which no longer counts the model and
+   dnl benches' block times twice, and the faults' logs), 1.9 R of flow
+   and about 4.2 R for the trim rebuild: about 117 R against the 40 R
+   that the sign-off with the model and flow may take. The column takes
+   37.6 R, the ripple bench 42.1 R and the model bench 19.1 R; the runs
+   shared 8 cores 8 at a time. The row stays on the pending list with
+   that figure.
 
 4.4 Model DNL, highest of 40 draws (limit +1.0 LSB), now met
    The 0.5/4 um mirror reads +1.50 LSB at tt sample 22 (note 2.15).
@@ -955,33 +966,33 @@ passives of ss_cold and ff_hot. The photodiode's light follows the process
 
 5.1 Charge-transfer amplifier on the extracted core
    The table below gives the cta bench on the extracted core (command
-   `signoff sim crossings/corners.toml cta --corner CORNERS --samples 0`).
-   The gain is the lowest and highest of the four group tops; the dips
-   are the lowest group top and drain over a transfer.
+   `signoff sim crossings/corners.toml cta --corner CORNERS --samples 0`)
+   with C_H of 30 units, C_AZ of 24 and the drain reset of notes 1.20 and
+   1.21. The gain is the lowest and highest of the four group tops; the
+   drain dip is the lowest drain over the whole run.
 
    ==================== ============= ======== ======== ========= =========
    Corner               Gain          Pedestal Drift    Top dip   Drain dip
    ==================== ============= ======== ======== ========= =========
-   ss, 1.98 V, -20 C    1.812 - 1.816 -1.27    1.03 mV  -45 mV    -45 mV
-   ff, 1.62 V, 85 C     1.747 - 1.756 -1.14    -0.24 mV -44 mV    -44 mV
-   ss, 1.62 V, 85 C     1.775 - 1.781 -1.15    -0.24 mV -41 mV    -38 mV
-   ff, 1.98 V, -20 C    1.774 - 1.779 -1.11    1.39 mV  -38 mV    -38 mV
-   ss_cold, RC low      1.754 - 1.762 -0.95    1.31 mV  -32 mV    -32 mV
-   ff_hot, RC high      1.790 - 1.799 -1.28    -0.20 mV -53 mV    -48 mV
+   ss, 1.98 V, -20 C    1.808 - 1.817 0.42     0.20 mV  -41 mV    -42 mV
+   ff, 1.62 V, 85 C     1.746 - 1.755 0.83     -0.89 mV -30 mV    -43 mV
+   ss, 1.62 V, 85 C     1.774 - 1.780 0.75     -0.83 mV -26 mV    -37 mV
+   ff, 1.98 V, -20 C    1.769 - 1.776 0.59     0.36 mV  -38 mV    -45 mV
+   ss_cold, RC low      1.752 - 1.764 0.81     0.60 mV  -25 mV    -40 mV
+   ff_hot, RC high      1.787 - 1.795 0.63     -0.75 mV -40 mV    -40 mV
    ==================== ============= ======== ======== ========= =========
 
    Pedestals are in SAR steps. Every gain holds the specification's 1.7 to
-   2.05, the advanced select moves the gain by at most 0.17%, and the row
-   offset steps timed by the sequencer hold the dips within -53 mV at
-   every crossing (design review C-6). The gate drift over a transfer
-   exceeds the project's 1 mV bound at ss, 1.98 V, -20 C (1.03 mV), at
-   ff, 1.98 V, -20 C (1.39 mV) and at ss_cold with low passives
-   (1.31 mV); it is listed on the pending list. After the transfer the
-   floating drain falls to -95 to -121 mV (note 1.18). An earlier run of
-   this table read 0.56, 1.23 and 1.29 mV at those crossings; a later
-   revert of the ripple bench had dropped core's layout key from
-   crossings/corners.toml, so that these runs simulated the schematic
-   core (0.61 and 0.59 mV at the last two). The key is back.
+   2.05, the advanced select moves the gain by at most 0.24%, and the
+   gate drift over a transfer holds the project's 1 mV bound at every
+   crossing. With C_H of 20 units it read 1.39 mV at ff, 1.98 V, -20 C
+   and 1.31 mV at ss_cold with low passives, and the floating drain fell
+   to -95 and -108 mV there. crossings/corners.toml gives core its layout
+   key, which a revert of the ripple bench had dropped; without it these
+   runs simulate the schematic core (0.61 and 0.59 mV of drift). The
+   table was read on the drawn core of commit 7455b35, whose circuit and
+   layout are those of the sign-off; the ripple, column and trim benches
+   were not run at the crossings on it.
 
 5.2 Comparator threshold
    The table below gives the threshold bench (core extracted, selector,
@@ -1019,10 +1030,10 @@ passives of ss_cold and ff_hot. The photodiode's light follows the process
    ff_hot, RC high      0      1.022
    ==================== ====== ===============
 
-   Nothing stopped working at a crossing. Two findings are listed on the
-   pending list: the gate drift above 1 mV of note 5.1, and the trim range,
-   which also ends at ff_hot itself (code 7, span 1.046 on the extracted
-   core).
+   Nothing stopped working at a crossing. The trim range is listed on the
+   pending list; it also ends at ff_hot itself (code 7, span 1.046 on the
+   extracted core then, 1.027 with the sink of note 2.20). This table was
+   read with the earlier sink and core and was not run again.
 
    A unit of trim moves the span by 5.6 % at ss_cold, 4.7 % at tt and
    3.9 % at ff_hot (a straight-line fit of the inverse span over the eight

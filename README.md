@@ -31,7 +31,7 @@ to fit the swing.
 
 The table below gives each row of the specification with its limit and its
 worst figure over the corners, as the datasheet does, from the sign-off run
-inside the final `.ci/run` of 2026-12-20 (a fresh clone of commit 40fc7d7:
+inside the final `.ci/run` of 2026-12-20 (a fresh clone of commit b055cd0:
 `signoff run signoff/core.toml` and `signoff run signoff/mbaquad.toml`). In
 every column-level figure the core (both CTAs and the quadrant array with
 their switches) is the extracted layout and the other blocks are schematics
@@ -41,24 +41,24 @@ and the flow rows from the sequencer through the stock OpenROAD flow.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| quadrant_error_tt: quadrant codes after the two-point fit | at most 2 LSB | 1.02 LSB | tt | extracted core | met |
-| quadrant_error: the same at every corner | at most 3 LSB | 1.35 LSB | ss_cold | extracted core | met |
-| quadrant_error_mismatch: 8 fixed-seed mismatch samples | at most 3 LSB | 0.81 to 1.33 LSB | tt sample 5 | extracted core | met |
-| cta_gain: CTA gain at each group top, four a corner | 1.7 to 2.05 | 1.752 to 1.803 | ff_hot, ss_cold | extracted core | met |
-| cta_gain_drawn (core configuration) | 1.7 to 2.05 | 1.752 to 1.803 | ff_hot, ss_cold | extracted core | met |
+| quadrant_error_tt: quadrant codes after the two-point fit | at most 2 LSB | 0.09 LSB | tt | extracted core | met |
+| quadrant_error: the same at every corner | at most 3 LSB | 2.57 LSB | ff_hot | extracted core | met |
+| quadrant_error_mismatch: 8 fixed-seed mismatch samples | at most 3 LSB | 0.01 to 1.38 LSB | tt sample 7 | extracted core | met |
+| cta_gain: CTA gain at each group top, four a corner | 1.7 to 2.05 | 1.749 to 1.802 | ff_hot, ss_cold | extracted core | met |
+| cta_gain_drawn (core configuration) | 1.7 to 2.05 | 1.749 to 1.802 | ff_hot, ss_cold | extracted core | met |
 | supply_ripple: code move under 50 mV ripple, three cases | at most 1 LSB | 1 LSB | every corner | extracted core | met |
-| energy: per quadrant conversion | at most 24 pJ | 19.9 pJ | tt | extracted core | met |
-| idle_current: clock stopped | at most 1000 nA | 262 nA | ff_hot | extracted core | met |
-| dnl_low: model DNL over 40 draws, lowest | at least -0.9 LSB | -0.875 LSB | tt sample 19 | model, block runs of the extracted core | met |
-| dnl_high: model DNL over 40 draws, highest | at most 1.0 LSB | +1.50 LSB | tt sample 22 | model, block runs of the extracted core | missed (4 of 40), pending |
-| model_agreement: model against transistors, main pattern | at most 1 LSB | 1 LSB | every corner | model and extracted core | met |
+| energy: per quadrant conversion | at most 24 pJ | 22.7 pJ | tt | extracted core | met |
+| idle_current: clock stopped | at most 1000 nA | 288 nA | ff_hot | extracted core | met |
+| dnl_low: model DNL over 40 draws, lowest | at least -0.9 LSB | -0.252 LSB | tt sample 24 | model, block runs of the extracted core | met |
+| dnl_high: model DNL over 40 draws, highest | at most 1.0 LSB | +0.751 LSB | tt sample 22 | model, block runs of the extracted core | met |
+| model_agreement: model against transistors, main pattern | at most 1 LSB | 1 LSB | ss_cold, ff_hot | model and extracted core | met |
 | logic_bench: failures of the self-checking bench | 0 | 0 | tt | sequencer and model in Icarus | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | sequencer in Icarus | met |
 | flow_setup_slow, flow_setup_fast: setup slack of the routed sequencer, 5% derate | at least 0 ns | 37.40 / 38.95 ns | slow / fast Liberty | OpenROAD flow | met |
 | flow_hold_slow, flow_hold_fast: hold slack of the routed sequencer, 5% derate | at least 0 ns | 0.156 / 0.229 ns | slow / fast Liberty | OpenROAD flow | met |
 | flow_derate: derate in the SDC that the flow's final timing read | at least 5% | 5% | | OpenROAD flow | met |
 | flow_route: violations left by the detailed router | 0 | 0 | | OpenROAD flow | met |
-| energy_stretch (stretch) | at most 12 pJ | 19.9 pJ | tt | extracted core | missed |
+| energy_stretch (stretch) | at most 12 pJ | 22.7 pJ | tt | extracted core | missed |
 | noise_stretch (stretch, estimate from .noise) | at most 0.5 LSB | 0.41 LSB | ff_hot | extracted core and schematic comparator | met |
 
 The logic rows come from the sequencer driving the column model in Icarus
@@ -67,9 +67,9 @@ every code of 28 strips (one reset in the second row's transfer, one in the
 left single slope), and the reset bench checks every output for x or z
 through nine resets. The planted faults were each caught in the same run:
 select_polarity_slip (row driver) by cta_gain, sink_finger_missing (one
-input finger of the sink's mirror) by dnl_low at -1 LSB in 24 of 40
+input finger of the sink's mirror) by dnl_low at -1 LSB in 40 of 40
 samples, slope_count_up (the single-slope counter counting up) by
-logic_bench with 99 failures, slope_unit_slip (one C_SS unit) by the
+logic_bench with 101 failures, slope_unit_slip (one C_SS unit) by the
 rebuilt trim table, and unit_bottom_slip (layout) by LVS.
 
 The project's own rows hold the covers of its design review. The table below
@@ -77,30 +77,30 @@ gives them from the same sign-off run.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| dark_end: fitted code at zero photodiode signal | at least 1 | 9.3 | ff_hot | met |
+| dark_end: fitted code at zero photodiode signal | at least 1 | 25.5 | tt | met |
 | over_range, over_range_right: a strip above full scale | 255 | 255 | every corner | met |
-| gate_drift: held CTA gate over a transfer | within 1 mV | 1.06 mV | ss_cold | missed, pending |
-| pedestal: on the joined array top | within 3 SAR steps | -1.25 | ss_cold | met |
-| advanced_select: gain change, selects 1 ns early | within 1% | 0.15% | ss_cold | met |
-| group_top_dip, drain_dip: lowest over a transfer | at least -100 mV | -44 mV | ff_hot | met |
+| gate_drift: held CTA gate over a transfer | within 1 mV | -0.77 mV | ff_hot | met |
+| pedestal: on the joined array top | within 3 SAR steps | 0.83 | ff_hot | met |
+| advanced_select: gain change, selects 1 ns early | within 1% | 0.13% | tt | met |
+| group_top_dip, drain_dip: lowest over a transfer | at least -100 mV | -40 mV | ff_hot | met |
 | missing_codes: codes missing from the dnl bench's ramp, 40 draws | 0 | 0 | tt, every sample | met (dnl bench run alone) |
 
 The same run printed the figures below, which no row judges.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fit strip 0.06 V, left code | 49 | 49 | 47 |
-| fit strip 0.34 V, left code | 221 | 220 | 221 |
-| main pattern, left / right code | 80 / 198 | 79 / 195 | 80 / 196 |
-| dark code, left / right (ripple bench, strip 0) | 11 / 12 | 12 / 12 | 9 / 10 |
+| fit strip 0.06 V, left code | 64 | 64 | 64 |
+| fit strip 0.34 V, left code | 236 | 233 | 236 |
+| main pattern, left / right code | 95 / 212 | 93 / 209 | 94 / 212 |
+| dark code, left / right (ripple bench, strip 0) | 26 / 26 | 25 / 26 | 24 / 25 |
 | over-range code, left / right (idle bench) | 255 / 255 | 255 / 255 | 255 / 255 |
-| energy per quadrant / bias energy apart | 19.9 / 1.53 pJ | 17.7 / 1.38 pJ | 23.3 / 1.68 pJ |
-| idle current | 50 nA | 56 nA | 262 nA |
-| CTA pedestal | -1.07 steps | -1.25 steps | -1.01 steps |
-| CTA bend against the fit line | 0.11 step | 0.16 step | 0.08 step |
-| floating drain after a transfer (open) | -110 mV | -121 mV | -89 mV |
-| noise estimate, comparator part / total | 0.36 / 0.37 LSB | 0.33 / 0.33 LSB | 0.41 / 0.41 LSB |
-| slope trim code (span over step), make trim | 4 (1.006) | 1 (1.007) | 7 (1.046) |
+| energy per quadrant / bias energy apart | 22.7 / 1.53 pJ | 20.1 / 1.38 pJ | 26.1 / 1.68 pJ |
+| idle current | 81 nA | 91 nA | 288 nA |
+| CTA pedestal | 0.73 steps | 0.47 steps | 0.83 steps |
+| CTA bend against the fit line | 0.07 step | 0.32 step | 0.10 step |
+| lowest drain over the whole run, the drain held after each transfer | -42 mV | -42 mV | -39 mV |
+| noise estimate, comparator part / total | 0.36 / 0.36 LSB | 0.33 / 0.33 LSB | 0.41 / 0.41 LSB |
+| slope trim code (span over step), make trim | 4 (0.989) | 1 (0.988) | 7 (1.027) |
 
 ### 2.1 Column model
 
@@ -116,15 +116,15 @@ same bench converts the main pattern on the transistor column in one strip
 and gives the model that strip's column differences. The table below gives
 the codes of the sign-off run above, with each corner's ngspice analysis
 time (the runs sharing 8 cores; the transistor strip runs at reltol 1e-5,
-design notes 2.16).
+design notes 2.16 and 3.17).
 
 | Corner | Model left / right | Transistors left / right | code_error_lsb | Analysis time |
 |---|---|---|---|---|
-| tt | 80 / 197 | 81 / 198 | 1 | 880 s |
-| ss_cold | 80 / 196 | 80 / 197 | 1 | 879 s |
-| ff_hot | 78 / 195 | 79 / 196 | 1 | 850 s |
+| tt | 95 / 212 | 95 / 212 | 0 | 520 s |
+| ss_cold | 93 / 209 | 93 / 210 | 1 | 547 s |
+| ff_hot | 92 / 209 | 92 / 210 | 1 | 511 s |
 
-The model reads one code low on most quadrants: on a tt run its nodes were
+Where the two differ the model reads one code low: on an earlier tt run its nodes were
 compared with a probed copy of the transistor strip, and the top,
 threshold and ramp agree within 1 mV (a third of an LSB), the largest part
 being the first strip's CTA offset, which the block run takes at mid-scale
@@ -133,7 +133,9 @@ notes 3.14 to 3.15). `make model` compiles the model with the sequencer
 (build/model/mbaquad_model.vvp).
 
 The model serves chip simulation beside the sequencer, as
-model/mbaquad_model_run.sv instantiates them. Its logic inputs are the
+model/mbaquad_column_run.svh instantiates them for the run tops
+model/mbaquad_model_run.sv and model/mbaquad_ramp_run.sv (compiled with
+`-I model`). Its logic inputs are the
 sequencer's outputs of the same names, its output cmp goes to the
 sequencer's cmp input, and its real inputs are each pixel's column
 difference V2 - V1 in volts (signal_RC for row R and column C), the supply
@@ -148,7 +150,7 @@ the committed files with a rebuild, while the model bench refits its own
 parameters in every sign-off run. The model does not follow the supply: a
 supply other than the one of its fit only prints a warning.
 
-The drawn core measures 24,378 um2 (core.area_um2) and carries 1,660 fF of
+The drawn core measures 28,002 um2 (core.area_um2) and carries 1,876 fF of
 extracted wiring capacitance in all (core.wiring_fF), from the core's
 sign-off run. Its DRC (KLayout and Magic) and LVS are clean, and the planted
 layout fault unit_bottom_slip is caught by LVS. The picture below is drawn
@@ -179,8 +181,9 @@ Two commands do all set-up and work on a fresh machine of the project's kind:
 | `make test` | unit tests, the sequencer's self-checking test, the synthesis check, `signoff run` on signoff/core.toml and signoff/mbaquad.toml, and the pending list |
 
 On this 8-core machine the main job took 5 minutes 22 seconds on a fresh
-clone (`time make`, 2026-12-20: the trim table on three cores, then the
-column at tt on one). It says what it runs before each long step, and the
+clone of commit 7a273cb (`time make`: the trim table on three cores, then
+the column at tt on one); it was not timed again after the core was redrawn,
+whose column run takes about 8% longer. It says what it runs before each long step, and the
 job count comes from the Makefile (`JOBS`, by default the number of cores).
 `bash .ci/run` installs what is missing and runs `make test`. `make trim`
 renews the committed trim table in data/, `make plots` (which needs
@@ -203,7 +206,7 @@ every failure stands on `signoff/pending`, which `make test` prints.
 | column/mbaquad.spice | the column netlist that the column-level benches include |
 | layout/core.tcl | the drawn core, a Magic script from the kit's device generators |
 | rtl/ | the sequencer (synthesisable SystemVerilog) and its d_cosim wrapper |
-| model/ | the timed real-number model of the column, its strip runner and its ramp runner |
+| model/ | the timed real-number model of the column, its strip runner and its ramp runner with their shared include |
 | benches/ | ngspice decks: column, cta, ripple, threshold, idle, noise, trim, the model bench's block runs and strip (model_*), the dnl bench's block runs (dnl_*), the shared fixture, photodiode, sampling record and measure lines |
 | tools/ | the column and ripple reports, the trim search and table, the model bench, the dnl bench and measure, the logic bench runner, the flow run and report, the CPU table, the plots |
 | tests/ | unit tests of the tools and measure lines, the sequencer test, the logic benches around the column model (tests/logic), planted faults, test inputs |
@@ -219,38 +222,44 @@ The reference R is the ngspice analysis time of benches/cta.sp at tt on the
 landed commit 26866a2, run alone on this machine on 2026-12-20: 82.7 s
 (155 s on the machine of the previous figures, 268 s on the slowest one
 met). The table below gives the analysis time of every run of the sign-off
-in the final `.ci/run` (a fresh clone of commit 40fc7d7, empty HOME,
+in the final `.ci/run` (a fresh clone of commit b055cd0, empty HOME,
 CI=true), summed by bench with `python3 tools/cpu_table.py
 build/signoff/core build/signoff/mbaquad --reference 82.7 --no-simulator
 logic,flow` and from each planted fault's own logs. The runs shared 8
-cores 8 at a time, which slows each run against R, measured alone: the
-column bench at tt took 194 s alone and 169 to 240 s a run in the sign-off.
+cores 8 at a time, which slows each run against R, measured alone: a
+column run took 221 to 310 s in the sign-off.
 
 | Bench | Configuration | Runs | Seconds | R |
 |---|---|---|---|---|
-| column (3 strips) | mbaquad | 3 corners, 8 mismatch samples | 2,263 | 27.4 |
-| model (block runs and one strip) | mbaquad | 3 corners | 2,608 | 31.5 |
-| ripple (6 strips) | mbaquad | 3 corners | 1,393 | 16.8 |
-| idle (1 strip and a 3 us wait) | mbaquad | 3 corners | 254 | 3.1 |
-| dnl (block runs) | mbaquad | 40 mismatch samples | 194 | 2.3 |
-| cta (8 short strips) | mbaquad | 3 corners | 88 | 1.1 |
+| column (3 strips) | mbaquad | 3 corners, 8 mismatch samples | 3,107 | 37.6 |
+| ripple (6 strips, reltol 1e-4) | mbaquad | 3 corners | 3,484 | 42.1 |
+| model (block runs and one strip) | mbaquad | 3 corners | 1,578 | 19.1 |
+| idle (1 strip and a 3 us wait) | mbaquad | 3 corners | 360 | 4.4 |
+| dnl (block runs) | mbaquad | 40 mismatch samples | 147 | 1.8 |
+| cta (8 short strips) | mbaquad | 3 corners | 94 | 1.1 |
 | noise | mbaquad | 3 corners | 1 | 0.0 |
-| cta | core | 3 corners | 93 | 1.1 |
-| fault select_polarity_slip (cta) | mbaquad | 3 corners | 110 | 1.3 |
-| fault sink_finger_missing (dnl) | mbaquad | 40 mismatch samples | 247 | 3.0 |
-| all ngspice runs counted | | 114 | 7,251 | 87.7 |
+| cta | core | 3 corners | 134 | 1.6 |
+| fault select_polarity_slip (cta) | mbaquad | 3 corners | 123 | 1.5 |
+| fault sink_finger_missing (dnl) | mbaquad | 40 mismatch samples | 125 | 1.5 |
+| all ngspice runs counted | | 112 | 9,153 | 110.7 |
 
-Three parts of the sign-off are not in that sum. The OpenROAD flow took
-170 CPU-seconds (2.1 R), summed from its own step logs; the logic benches
-and the fault slope_count_up run in Icarus for seconds; and the trim table
-rebuilt for the fault slope_unit_slip leaves no logs in its copy (the same
-build by hand took 346 CPU-seconds, 4.2 R). The whole sign-off therefore
-took about 94 R against 30 R, so that figure is not met and stands on the
-pending list with its analysis (design notes 4.3): the column's 33 strips
-alone cost about 26 R run one at a time, and the model bench's transistor
-strip at reltol 1e-5 costs four times a strip at the default. The whole
-`.ci/run` took 1,447 s (24 minutes) and 119 CPU-minutes on this 8-core
-machine and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the
-column. Each bench's time-out is at least three times its longest run here
-scaled to a machine 3.24 times slower (the ratio of the two reference
-runs), so a slow machine fails on nothing but a hang.
+The model and dnl benches print their block runs' analysis times again in
+the sign-off's command.log; tools/cpu_table.py counts that file only where
+a command left no log of its own, so each block run counts once (the
+previous table counted the model bench twice). Three parts of the sign-off
+are not in that sum. The OpenROAD flow took 161 CPU-seconds (1.9 R), summed
+from its own step logs; the logic benches and the fault slope_count_up run
+in Icarus for seconds; and the trim table rebuilt for the fault
+slope_unit_slip leaves no logs in its copy (the same build by hand took 346
+CPU-seconds, 4.2 R, before the sink was changed; not measured again). The
+whole sign-off therefore took about 117 R against 40 R, so that figure is
+not met and stands on the pending list with its analysis (design notes
+4.3): the column's 33 strips alone cost about 26 R run one at a time, the
+ripple bench runs at reltol 1e-4 since its decisions at the default reltol
+followed the netlist's node order (design notes 3.18), and the model bench's
+transistor strip runs at reltol 1e-5 (design notes 3.17). The whole
+`.ci/run` took 2,124 s (35 minutes) on this 8-core machine and ended with
+SIGNOFF PASS for the core and for the column. Each bench's time-out is at
+least three times its longest run here scaled to a machine 3.24 times
+slower (the ratio of the two reference runs), so a slow machine fails on
+nothing but a hang.
