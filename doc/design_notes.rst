@@ -863,6 +863,17 @@ another run is named.
    with core 1.20    ff_hot    95 / 211         1
    ================= ========= ================ ==================
 
+3.19 CPU table counted the model and dnl benches twice
+   Cause: for a command bench tools/cpu_table.py summed every log under the
+   run folder, command.log included, where the sign-off keeps the
+   command's printout; the model and dnl benches print their block runs'
+   analysis times there again. The CPU table of the final CI run of commit
+   40fc7d7 gave the model bench 31.5 R where its block runs took 15.8 R,
+   and the dnl bench 2.3 R where they took 1.2 R.
+   Fix: command.log counts only when the command left no log of its own;
+   a unit test gives a command.log that repeats its block times, which must
+   count once.
+
 4. Limits missed on the way
 ===========================
 
