@@ -122,12 +122,21 @@ Icarus; the flow rows from the sequencer through the stock OpenROAD flow
 on sky130hd.
 
 The table below gives every row of the specification with its limit, its
-worst figure, the corner of that figure and its source.
+worst figure, the corner of that figure and its source. The energy rows
+count the supply to the analog blocks and both references; the sink bias
+(1.53 pJ at tt) and the sequencer's logic are not included.
 
 ==============================  ==============  ==================  ===============  ==================
 Row                             Limit           Worst figure        Corner           Source
 ==============================  ==============  ==================  ===============  ==================
-Quadrant error, typical         2 LSB           0.09 LSB            tt               extracted core
+Quadrant error, typical         2 LSB           0.09 LSB            tt               extracted core; one run of the
+                                                                                     main pattern at the default
+                                                                                     tolerance, where a code can move
+                                                                                     by one or two with the solver's
+                                                                                     tolerance and node order (design
+                                                                                     notes 1.22 and 3.18), so not the
+                                                                                     error to expect of other patterns
+                                                                                     or runs
 Quadrant error, every corner    3 LSB           2.57 LSB            ff_hot           extracted core
 Quadrant error, 8 samples       3 LSB           1.38 LSB            tt sample 7      extracted core
 CTA gain, each group top        1.7 to 2.05     1.749 to 1.802      ff_hot, ss_cold  extracted core

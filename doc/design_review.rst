@@ -299,3 +299,9 @@ bench and held by no row.
        from the slowest machine, and the CPU measured in units of a
        reference run. The 30 R bar is still missed (pending list).
      - The README's CPU table.
+   * - C-14
+     - The energy row did not name the sink bias and logic it leaves out;
+       the typical quadrant error was one run at the default tolerance.
+     - low
+     - Both rows say what they hold.
+     - Datasheet section 4, README results.

@@ -41,13 +41,13 @@ and the flow rows from the sequencer through the stock OpenROAD flow.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| quadrant_error_tt: quadrant codes after the two-point fit | at most 2 LSB | 0.09 LSB | tt | extracted core | met |
+| quadrant_error_tt: quadrant codes after the two-point fit | at most 2 LSB | 0.09 LSB, one run of the main pattern at the default tolerance, where a code can move by one or two with the solver's tolerance and node order (design notes 1.22 and 3.18), so not the error to expect of other patterns or runs | tt | extracted core | met |
 | quadrant_error: the same at every corner | at most 3 LSB | 2.57 LSB | ff_hot | extracted core | met |
 | quadrant_error_mismatch: 8 fixed-seed mismatch samples | at most 3 LSB | 0.01 to 1.38 LSB | tt sample 7 | extracted core | met |
 | cta_gain: CTA gain at each group top, four a corner | 1.7 to 2.05 | 1.749 to 1.802 | ff_hot, ss_cold | extracted core | met |
 | cta_gain_drawn (core configuration) | 1.7 to 2.05 | 1.749 to 1.802 | ff_hot, ss_cold | extracted core | met |
 | supply_ripple: code move under 50 mV ripple, three cases | at most 1 LSB | 1 LSB | every corner | extracted core | met |
-| energy: per quadrant conversion | at most 24 pJ | 22.7 pJ | tt | extracted core | met |
+| energy: per quadrant conversion, from the supply to the analog blocks and both references; the sink bias (1.53 pJ at tt) and the sequencer's logic are not included | at most 24 pJ | 22.7 pJ | tt | extracted core | met |
 | idle_current: clock stopped | at most 1000 nA | 288 nA | ff_hot | extracted core | met |
 | dnl_low: model DNL over 40 draws, lowest | at least -0.9 LSB | -0.252 LSB | tt sample 24 | model, block runs of the extracted core | met |
 | dnl_high: model DNL over 40 draws, highest | at most 1.0 LSB | +0.751 LSB | tt sample 22 | model, block runs of the extracted core | met |
